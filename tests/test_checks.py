@@ -1,0 +1,193 @@
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from jurycell.layout.__main__ import build_all
+from jurycell.layout.checks import CheckError, check_cell
+from jurycell.layout.tech import LAYERS
+
+MIRRORS = ["mirror_s", "mirror_m", "mirror_l"]
+RINGS = ["ring_s", "ring_m", "ring_l"]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gds")
+    build_all(out, MIRRORS + RINGS)
+    return out
+
+
+def damaged(built, tmp_path, name, damage):
+    """Copy of a built cell with damage(layout, cell, layer) applied, written to tmp_path."""
+    layout = db.Layout()
+    layout.read(str(built / f"{name}.gds"))
+    cell = layout.cell(name)
+    damage(layout, cell, lambda key: layout.layer(LAYERS[key].number, LAYERS[key].datatype))
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+def region(cell, index):
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def replace(cell, index, new):
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(new)
+
+
+def ring_hole(cell, layer):
+    tap = next(p for p in region(cell, layer("tap")).each() if p.holes())
+    return tap.bbox(), db.Polygon(list(tap.each_point_hole(0))).bbox()
+
+
+def clip_left_side(layers):
+    def damage(layout, cell, layer):
+        outer, hole = ring_hole(cell, layer)
+        cut = db.Region(db.Box(outer.left - 10, outer.bottom - 10, hole.left, outer.top + 10))
+        for key in layers:
+            replace(cell, layer(key), region(cell, layer(key)) - cut)
+    return damage
+
+
+def delete_end_dummy(side):
+    """Remove every poly shape joined to the first (left) or last (right) gate."""
+    def damage(layout, cell, layer):
+        poly = region(cell, layer("poly"))
+        gates = sorted((poly & region(cell, layer("diff"))).each(), key=lambda g: g.bbox().left)
+        end = db.Region(gates[0] if side == "left" else gates[-1])
+        replace(cell, layer("poly"), poly - poly.interacting(end))
+    return damage
+
+
+def cut_dummy_tie(side):
+    """Cut the li strap between the ring and an end dummy's head."""
+    def damage(layout, cell, layer):
+        _, hole = ring_hole(cell, layer)
+        x = hole.left + 50 if side == "left" else hole.right - 200
+        cut = db.Region(db.Box(x, hole.bottom, x + 150, hole.top))
+        replace(cell, layer("li"), region(cell, layer("li")) - cut)
+    return damage
+
+
+@pytest.mark.parametrize("name", MIRRORS + RINGS)
+def test_built_cells_pass(built, name):
+    assert check_cell(built / f"{name}.gds", name) == []
+
+
+def test_cli_pass(built):
+    run = subprocess.run([sys.executable, "-m", "jurycell.layout.checks",
+                          str(built / "mirror_s.gds"), "mirror_s"], capture_output=True, text=True)
+    assert run.returncode == 0
+    assert "rings and dummies: pass mirror_s" in run.stdout
+
+
+@pytest.mark.parametrize("name", ["mirror_s", "mirror_l"])
+def test_ring_side_deleted_fails(built, tmp_path, name):
+    path = damaged(built, tmp_path, name, clip_left_side(["tap"]))
+    problems = check_cell(path, name)
+    assert any("no closed tap ring around gate" in p for p in problems)
+
+
+@pytest.mark.parametrize("name", ["mirror_m", "mirror_l"])
+def test_whole_ring_deleted_fails(built, tmp_path, name):
+    path = damaged(built, tmp_path, name,
+                   lambda layout, cell, layer: cell.shapes(layer("tap")).clear())
+    problems = check_cell(path, name)
+    assert any("no closed tap ring around gate" in p for p in problems)
+    run = subprocess.run([sys.executable, "-m", "jurycell.layout.checks", str(path), name],
+                         capture_output=True, text=True)
+    assert run.returncode == 1 and "no closed tap ring" in run.stdout
+
+
+@pytest.mark.parametrize("name", MIRRORS)
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_end_dummy_deleted_fails(built, tmp_path, name, side):
+    path = damaged(built, tmp_path, name, delete_end_dummy(side))
+    problems = check_cell(path, name)
+    assert any(f"no dummy at the {side} end" in p for p in problems), problems
+    assert not any(f"no dummy at the {'right' if side == 'left' else 'left'} end" in p
+                   for p in problems)
+
+
+@pytest.mark.parametrize("name", ["mirror_s", "mirror_l"])
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_dummy_not_tied_to_ring_fails(built, tmp_path, name, side):
+    path = damaged(built, tmp_path, name, cut_dummy_tie(side))
+    problems = check_cell(path, name)
+    assert any(f"no dummy at the {side} end" in p for p in problems), problems
+
+
+def test_wrong_ring_type_fails(built, tmp_path):
+    def swap(layout, cell, layer):      # turn the p-tap ring of an nfet mirror into n-tap
+        tap = region(cell, layer("tap"))
+        replace(cell, layer("psdm"), region(cell, layer("psdm")) - tap.sized(200))
+        cell.shapes(layer("nsdm")).insert(tap.sized(125))
+    path = damaged(built, tmp_path, "mirror_s", swap)
+    assert any("needs an p-tap ring" in p for p in check_cell(path, "mirror_s"))
+
+
+@pytest.mark.parametrize("name", RINGS)
+@pytest.mark.parametrize("layers", [["tap"], ["tap", "licon", "li", "mcon", "met1"]])
+def test_ring_side_cut_fails(built, tmp_path, name, layers):
+    path = damaged(built, tmp_path, name, clip_left_side(layers))
+    assert any("not one closed ring" in p for p in check_cell(path, name))
+
+
+@pytest.mark.parametrize("name", RINGS)
+def test_ring_label_removed_fails(built, tmp_path, name):
+    def strip(layout, cell, layer):
+        for key in ("li_label", "met1_label", "met2_label"):
+            cell.shapes(layer(key)).clear()
+    path = damaged(built, tmp_path, name, strip)
+    assert any("port label" in p for p in check_cell(path, name))
+
+
+def test_ring_wrong_label_fails(built, tmp_path):
+    def rename(layout, cell, layer):
+        shapes = cell.shapes(layer("met1_label"))
+        text = next(iter(shapes.each())).text
+        shapes.clear()
+        shapes.insert(db.Text("VDD", text.trans))
+    path = damaged(built, tmp_path, "ring_s", rename)
+    assert any("expected VSS" in p for p in check_cell(path, "ring_s"))
+
+
+def test_ring_extra_net_fails(built, tmp_path):
+    def stray(layout, cell, layer):
+        cell.shapes(layer("met2")).insert(db.Box(-5000, -5000, -4000, -4000))
+    path = damaged(built, tmp_path, "ring_m", stray)
+    assert any("besides the ring net" in p for p in check_cell(path, "ring_m"))
+
+
+def bad_inputs(built, tmp_path):
+    empty = tmp_path / "empty.gds"
+    empty.write_bytes(b"")
+    garbage = tmp_path / "garbage.gds"
+    garbage.write_bytes(b"\x00\x06\x00\x02this is not a gds stream" * 20)
+    return {
+        "missing": (tmp_path / "missing.gds", "ring_s", "no such file"),
+        "empty": (empty, "ring_s", "empty file"),
+        "garbage": (garbage, "ring_s", "cannot read"),
+        "no cell": (built / "ring_s.gds", "ring_x", "no cell 'ring_x'"),
+    }
+
+
+@pytest.mark.parametrize("case", ["missing", "empty", "garbage", "no cell"])
+def test_bad_input_api(built, tmp_path, case):
+    path, cell, message = bad_inputs(built, tmp_path)[case]
+    with pytest.raises(CheckError, match=message):
+        check_cell(path, cell)
+
+
+@pytest.mark.parametrize("case", ["missing", "empty", "garbage", "no cell"])
+def test_bad_input_cli(built, tmp_path, case):
+    path, cell, message = bad_inputs(built, tmp_path)[case]
+    run = subprocess.run([sys.executable, "-m", "jurycell.layout.checks", str(path), cell],
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert message in run.stderr
+    assert "pass" not in run.stdout

@@ -1,0 +1,18 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -10 60 -10 {}
+L 4 -60 30 60 30 {}
+L 4 -60 -10 -60 30 {}
+L 4 60 -10 60 30 {}
+T {@symname} -50 40 0 0 0.2 0.2 {}
+T {@name} -50 -30 0 0 0.2 0.2 {}
+L 7 -80 10 -60 10 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=VSS dir=inout}
+T {VSS} -55 4 0 0 0.15 0.15 {}
