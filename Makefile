@@ -3,9 +3,13 @@ XSCHEM = xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory
 CELLS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('design/primitives.toml', 'rb'))))")
 BENCHES := $(basename $(notdir $(wildcard xschem/tb/*.sch)))
 
-.PHONY: all layout netlists benches test signoff clean
+.PHONY: all install layout netlists benches checks test signoff clean
 
 all: layout netlists benches
+
+# the project is run from the work tree, so only its dependencies are installed
+install:
+	$(PYTHON) -m pip install --quiet $$($(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
 
 layout:
 	$(PYTHON) -m jurycell.layout --out build/gds
@@ -24,6 +28,9 @@ build/benches/%.spice: xschem/tb/%.sch $(wildcard xschem/*.sch xschem/*.sym) | b
 
 build/netlist build/benches $(HOME)/.xschem:
 	mkdir -p $@
+
+checks: layout
+	for cell in $(CELLS); do $(PYTHON) -m jurycell.layout.checks build/gds/$$cell.gds $$cell || exit 1; done
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,9 +1,9 @@
 # jurycell-ldo
 
-    python3 -m pip install --no-build-isolation -e . && make
+    make install all
     make test
 
-The first command installs the Python packages and builds every layout, schematic netlist and testbench into `build/`. The second runs the tests.
+The first command installs the pinned Python packages and builds every layout, schematic netlist and testbench into `build/`. The second runs the tests.
 
 jurycell-ldo is a library of SKY130 analog layout primitives drawn with klayout.db from the project's own device generators, a set of fixed-point sizing operators that size transistors by simulation, and a capless LDO (VIN 1.5 to 1.95 V, VOUT 1.2 V, 0 to 10 mA) built from them. This release holds the device generators, the tap guard ring and the matched current mirror. The sizing operators, the other primitives and the regulator follow, and every item not built or not met yet is listed in `signoff/pending`.
 
