@@ -191,3 +191,16 @@ def test_bad_input_cli(built, tmp_path, case):
     assert run.returncode != 0
     assert message in run.stderr
     assert "pass" not in run.stdout
+
+
+@pytest.mark.xfail(strict=False, reason="listed miss: a dummy is only a gate on the ring net, so "
+                   "a short from the mirror gate to the rail hides a deleted dummy")
+def test_deleted_dummy_behind_gate_short_fails(built, tmp_path):
+    def damage(layout, cell, layer):
+        delete_end_dummy("left")(layout, cell, layer)
+        straps = sorted(region(cell, layer("met2")).each(), key=lambda p: p.bbox().top)
+        rail, gate = straps[0].bbox(), straps[1].bbox()
+        cell.shapes(layer("met2")).insert(db.Box(rail.left, rail.bottom, rail.left + 500,
+                                                 gate.top))
+    path = damaged(built, tmp_path, "mirror_s", damage)
+    assert check_cell(path, "mirror_s") != []

@@ -1,13 +1,3 @@
-"""Ring-and-dummy check on a flattened GDS cell.
-
-Transistor cells: every gate sits inside a closed tap ring of the right type
-(n-tap for pfet gates in nwell, p-tap for nfet gates) and every diffusion row
-starts and ends with a dummy finger whose gate is on the net of that ring.
-Ring-only cells: one closed ring, one net, labelled VSS (p-tap) or VDD (n-tap
-in nwell), and nothing else; this stands in for LVS on those cells.
-
-    python3 -m jurycell.layout.checks GDS CELL
-"""
 import sys
 from pathlib import Path
 
