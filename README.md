@@ -5,7 +5,7 @@
 
 The first command installs the pinned Python packages and builds every layout, schematic netlist and testbench into `build/`. The second runs the tests.
 
-jurycell-ldo is a library of SKY130 analog layout primitives drawn with klayout.db from the project's own device generators, a set of fixed-point sizing operators that size transistors by simulation, and a capless LDO (VIN 1.5 to 1.95 V, VOUT 1.2 V, 0 to 10 mA) built from them. This release holds the device generators, the tap guard ring and the matched current mirror. The sizing operators, the other primitives and the regulator follow, and every item not built or not met yet is listed in `signoff/pending`.
+jurycell-ldo is a library of SKY130 analog layout primitives drawn with klayout.db from the project's own device generators, a set of fixed-point sizing operators that size transistors by simulation, and a capless LDO (VIN 1.5 to 1.95 V, VOUT 1.2 V, 0 to 10 mA) built from them. This release holds the device generators, the tap guard ring, the matched current mirror and the sizing engine with its operators OPW, OPVG and OPVGD, described in [doc/sizing.md](doc/sizing.md). The other primitives and the regulator follow, and every item not built or not met yet is listed in `signoff/pending`.
 
 ## Sign-off
 
@@ -54,8 +54,10 @@ A mirror is one row of two-finger units that share a drain, in the order given b
 | path | holds |
 | --- | --- |
 | jurycell/layout/ | layer and rule table, device generators, primitives, checks |
+| jurycell/spice/ | libngspice session, model bins, plain .op re-check |
+| jurycell/sizing/ | operators, design graph, mirror table, speed benchmark |
 | xschem/ | generated cell schematics and symbols, testbenches in `tb/` |
 | design/ | size tables |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | tests/ | tests, with own inputs in `tests/cases` and taken files in `tests/fixtures` |
-| doc/ | design review table |
+| doc/ | design review table, sizing engine, generated mirror table and speed figures |
