@@ -1,6 +1,8 @@
 PYTHON ?= python3
 XSCHEM = xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 CELLS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('design/primitives.toml', 'rb'))))")
+# cells whose devices need a tap ring and end dummies, and the bare rings
+CHECKED := $(shell $(PYTHON) -c "import tomllib; print(' '.join(n for n, s in tomllib.load(open('design/primitives.toml', 'rb')).items() if s['family'] in ('guard_ring', 'mirror', 'diffpair', 'pass_array')))")
 BENCHES := $(basename $(notdir $(wildcard xschem/tb/*.sch)))
 
 .PHONY: all install layout netlists benches checks test signoff clean
@@ -30,7 +32,7 @@ build/netlist build/benches $(HOME)/.xschem:
 	mkdir -p $@
 
 checks: layout
-	for cell in $(CELLS); do $(PYTHON) -m jurycell.layout.checks build/gds/$$cell.gds $$cell || exit 1; done
+	for cell in $(CHECKED); do $(PYTHON) -m jurycell.layout.checks build/gds/$$cell.gds $$cell || exit 1; done
 
 test:
 	$(PYTHON) -m pytest -q tests

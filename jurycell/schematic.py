@@ -18,21 +18,39 @@ def _number(value):
     return text or "0"
 
 
+def _instance(device):
+    """Kit symbol, attributes and pin positions of one device of a cell."""
+    kind = device["kind"]
+    if kind in PINS:
+        attributes = (f"L={_number(device['l'])} W={_number(device['w'])} nf=1 "
+                      f"mult={device['m']} model={kind}_01v8 spiceprefix=X")
+        pins = [(device[pin], offset) for pin, offset in PINS[kind].items()]
+        return f"sky130_fd_pr/{kind}_01v8.sym", attributes, pins
+    if kind == "res":
+        model = device["model"]
+        attributes = f"L={_number(device['l'])} mult={device['m']} model={model} spiceprefix=X"
+        pins = [(device["p"], (0, -30)), (device["n"], (0, 30)), (device["b"], (-20, 0))]
+        return f"sky130_fd_pr/{model}.sym", attributes, pins
+    if kind == "cap":
+        attributes = (f"W={_number(device['w'])} L={_number(device['l'])} MF={device['m']} "
+                      f"model=cap_mim_m3_1 spiceprefix=X")
+        pins = [(device["top"], (0, -30)), (device["bottom"], (0, 30))]
+        return "sky130_fd_pr/cap_mim_m3_1.sym", attributes, pins
+    raise ValueError(f"{device['name']}: no schematic symbol for device kind {kind!r}")
+
+
 def schematic(name, info):
     lines = [HEADER, "G {}\n", "K {}\n", "V {}\n", "S {}\n", "E {}\n"]
     lines.append(f"T {{{NOTE}}} -100 -200 0 0 0.3 0.3 {{}}\n")
     label = 0
     for k, device in enumerate(info["devices"]):
         x, y = 200 * k, 0
-        symbol = f"sky130_fd_pr/{device['kind']}_01v8.sym"
-        lines.append(
-            f"C {{{symbol}}} {x} {y} 0 0 {{name={device['name']} L={_number(device['l'])} "
-            f"W={_number(device['w'])} nf=1 mult={device['m']} model={device['kind']}_01v8 "
-            f"spiceprefix=X}}\n")
-        for pin, (dx, dy) in PINS[device["kind"]].items():
+        symbol, attributes, pins = _instance(device)
+        lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={device['name']} {attributes}}}\n")
+        for net, (dx, dy) in pins:
             label += 1
             lines.append(f"C {{devices/lab_pin.sym}} {x + dx} {y + dy} 0 0 "
-                         f"{{name=l{label} sig_type=std_logic lab={device[pin]}}}\n")
+                         f"{{name=l{label} sig_type=std_logic lab={net}}}\n")
     for k, port in enumerate(info["ports"]):
         lines.append(f"C {{devices/iopin.sym}} -200 {200 + 40 * k} 0 0 "
                      f"{{name=p{k + 1} lab={port}}}\n")
@@ -60,8 +78,12 @@ def symbol(name, info):
 def write_all(out_dir, names=None):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
+    table = load()
+    missing = sorted(set(names or []) - set(table))
+    if missing:
+        raise ValueError(f"no such cell in the size table: {', '.join(missing)}")
     written = []
-    for name, size in load().items():
+    for name, size in table.items():
         if names and name not in names:
             continue
         _, info = family(size).build(name, size)

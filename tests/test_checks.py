@@ -10,12 +10,14 @@ from jurycell.layout.tech import LAYERS
 
 MIRRORS = ["mirror_s", "mirror_m", "mirror_l"]
 RINGS = ["ring_s", "ring_m", "ring_l"]
+PAIRS = ["diffpair_s", "diffpair_m", "diffpair_l"]
+PASS = ["pass_s"]
 
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("gds")
-    build_all(out, MIRRORS + RINGS)
+    build_all(out, MIRRORS + RINGS + PAIRS + PASS)
     return out
 
 
@@ -24,6 +26,7 @@ def damaged(built, tmp_path, name, damage):
     layout = db.Layout()
     layout.read(str(built / f"{name}.gds"))
     cell = layout.cell(name)
+    cell.flatten(True)
     damage(layout, cell, lambda key: layout.layer(LAYERS[key].number, LAYERS[key].datatype))
     path = tmp_path / f"{name}.gds"
     layout.write(str(path))
@@ -73,7 +76,7 @@ def cut_dummy_tie(side):
     return damage
 
 
-@pytest.mark.parametrize("name", MIRRORS + RINGS)
+@pytest.mark.parametrize("name", MIRRORS + RINGS + PAIRS + PASS)
 def test_built_cells_pass(built, name):
     assert check_cell(built / f"{name}.gds", name) == []
 
@@ -85,14 +88,14 @@ def test_cli_pass(built):
     assert "rings and dummies: pass mirror_s" in run.stdout
 
 
-@pytest.mark.parametrize("name", ["mirror_s", "mirror_l"])
+@pytest.mark.parametrize("name", ["mirror_s", "mirror_l", "diffpair_s", "pass_s"])
 def test_ring_side_deleted_fails(built, tmp_path, name):
     path = damaged(built, tmp_path, name, clip_left_side(["tap"]))
     problems = check_cell(path, name)
     assert any("no closed tap ring around gate" in p for p in problems)
 
 
-@pytest.mark.parametrize("name", ["mirror_m", "mirror_l"])
+@pytest.mark.parametrize("name", ["mirror_m", "mirror_l", "diffpair_m"])
 def test_whole_ring_deleted_fails(built, tmp_path, name):
     path = damaged(built, tmp_path, name,
                    lambda layout, cell, layer: cell.shapes(layer("tap")).clear())
@@ -103,7 +106,7 @@ def test_whole_ring_deleted_fails(built, tmp_path, name):
     assert run.returncode == 1 and "no closed tap ring" in run.stdout
 
 
-@pytest.mark.parametrize("name", MIRRORS)
+@pytest.mark.parametrize("name", MIRRORS + PAIRS + PASS)
 @pytest.mark.parametrize("side", ["left", "right"])
 def test_end_dummy_deleted_fails(built, tmp_path, name, side):
     path = damaged(built, tmp_path, name, delete_end_dummy(side))

@@ -14,7 +14,8 @@ from jurycell.layout.sizes import load, nm
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = load()
-TRANSISTOR_CELLS = [name for name, size in TABLE.items() if size["family"] != "guard_ring"]
+TRANSISTOR_CELLS = [name for name, size in TABLE.items()
+                    if size["family"] in ("mirror", "diffpair", "pass_array")]
 
 
 def xschem_netlist(sch, out_dir):

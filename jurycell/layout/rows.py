@@ -16,9 +16,10 @@ class RoutedRow:
     straps: dict        # net to met2 strap box
     ring: tuple         # outer box of the tap ring
     rail: str
+    gate_bars: dict     # gate net to its met1 bar
 
 
-def routed_row(draw, spec, rail, straps, diode=None):
+def routed_row(draw, spec, rail, straps, diode=None, strap=STRAP):
     """One row inside its guard ring, with every column on a met2 strap below.
 
     straps lists the column nets top to bottom. Gate nets are joined on li
@@ -52,7 +53,7 @@ def routed_row(draw, spec, rail, straps, diode=None):
     # ring around row and straps
     n_straps = len(straps)
     strap_top = y0 - STRAP_GAP
-    bottom = strap_top - n_straps * STRAP - (n_straps - 1) * STRAP_SPACE
+    bottom = strap_top - n_straps * strap - (n_straps - 1) * STRAP_SPACE
     ix0, iy0 = x0 - RING_MARGIN, bottom - RING_MARGIN
     ix1, iy1 = x1 + RING_MARGIN, y1 + RING_MARGIN
     kind = "p" if spec.kind == "nfet" else "n"
@@ -70,8 +71,8 @@ def routed_row(draw, spec, rail, straps, diode=None):
     # met2 straps
     strap_box = {}
     for k, net in enumerate(straps):
-        top = strap_top - k * (STRAP + STRAP_SPACE)
-        strap_box[net] = draw.box("met2", ring[0], top - STRAP, ring[2], top)
+        top = strap_top - k * (strap + STRAP_SPACE)
+        strap_box[net] = draw.box("met2", ring[0], top - strap, ring[2], top)
     for cx, net in zip(row.column_x, spec.columns):
         if net not in strap_box:
             raise ValueError(f"column net {net} has no strap")
@@ -87,7 +88,7 @@ def routed_row(draw, spec, rail, straps, diode=None):
         sx0, sy0, sx1, sy1 = strap_box[rail]
         for side_x0 in (ring[0], ix1):
             draw.cut_line("via", side_x0 + 55, sy0 + 85, side_x0 + RING_WIDTH - 55, sy1 - 85)
-    return RoutedRow(row, strap_box, ring, rail)
+    return RoutedRow(row, strap_box, ring, rail, gate_bars)
 
 
 def label_straps(draw, routed):

@@ -1,13 +1,10 @@
-from . import guard_ring, mirror
+import importlib
 
-FAMILIES = {
-    "guard_ring": guard_ring,
-    "mirror": mirror,
-}
+FAMILIES = ("guard_ring", "mirror", "diffpair", "divider", "mimcap", "pass_array")
 
 
 def family(size):
-    try:
-        return FAMILIES[size["family"]]
-    except KeyError:
-        raise ValueError(f"unknown primitive family {size.get('family')!r}") from None
+    name = size.get("family")
+    if name not in FAMILIES:
+        raise ValueError(f"unknown primitive family {name!r}")
+    return importlib.import_module(f"{__package__}.{name}")
