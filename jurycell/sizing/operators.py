@@ -1,6 +1,8 @@
 import math
 from dataclasses import asdict, dataclass, field
 
+from ..spice.session import number
+
 DEVICES = {"nfet_01v8": "nfet", "pfet_01v8": "pfet"}
 
 # widths in um, voltages in V
@@ -171,24 +173,14 @@ def _kind(device):
     return DEVICES[device]
 
 
-def _number(key, value):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise ValueError(f"{key} = {value!r} is not a number") from None
-    if not math.isfinite(number):
-        raise ValueError(f"{key} = {value!r} is not a finite number")
-    return number
-
-
 def _prepare(session, device, current, length, m):
     kind = _kind(device)
-    current = _number("I_D", current)
+    current = number("I_D", current)
     if current <= 0:
         raise ValueError(f"I_D = {current!r} A must be positive")
     if isinstance(m, bool) or not isinstance(m, int) or m < 1:
         raise ValueError(f"m = {m!r} must be a whole number of at least 1")
-    length = _number("L", length)
+    length = number("L", length)
     low, high = session.width_range(kind, length)
     return kind, current / m, length, max(MIN_WIDTH, low), high
 
@@ -205,7 +197,7 @@ def opw(session, device, current, length, vd, vg, vs, vb, m=1, limit=WIDTH_LIMIT
     """OPW: W and V_TH of one finger carrying I_D / m at the given node voltages."""
     name = f"OPW {device}"
     kind, target, length, w_min, w_max = _prepare(session, device, current, length, m)
-    voltages = {key: _number(key.upper(), value)
+    voltages = {key: number(key.upper(), value)
                 for key, value in dict(vd=vd, vg=vg, vs=vs, vb=vb).items()}
     calls = session.calls
     session.set(kind, w=10 * w_min, l=length, **voltages)
@@ -222,11 +214,11 @@ def _gate_loop(operator, session, device, current, length, veg, vd, vs, m, limit
     # reports, so a pfet's gate sits at V_S - (V_EG + V_TH)
     name = f"{operator} {device}"
     kind, target, length, w_min, w_max = _prepare(session, device, current, length, m)
-    veg = _number("V_EG", veg)
-    vs = _number("V_S", vs)
+    veg = number("V_EG", veg)
+    vs = number("V_S", vs)
     sign = 1.0 if kind == "nfet" else -1.0
     diode = vd is None
-    vd = vs + sign * veg if diode else _number("V_D", vd)
+    vd = vs + sign * veg if diode else number("V_D", vd)
     calls = session.calls
     session.set(kind, w=10 * w_min, l=length, vd=vd, vg=vs + sign * veg, vs=vs, vb=vs)
     session.run()

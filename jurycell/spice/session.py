@@ -135,7 +135,8 @@ def _shared_engine():
     return _engine
 
 
-def _number(key, value):
+def number(key, value):
+    """A finite float, or a ValueError naming the key."""
     try:
         number = float(value)
     except (TypeError, ValueError):
@@ -163,7 +164,7 @@ class Session:
     def __init__(self, corner="tt", temperature=27.0, library=None):
         self.library = check_corner(corner, library)
         self.corner = corner
-        self.temperature = _number("temperature", temperature)
+        self.temperature = number("temperature", temperature)
         self.calls = 0
         self.resets = 0
         self._state = {device: dict(values) for device, values in START.items()}
@@ -219,7 +220,7 @@ class Session:
             raise ValueError(f"unknown {device} setting {', '.join(sorted(unknown))} "
                              f"(known: {', '.join(SIZES + TERMINALS)})")
         new = dict(state)
-        new.update({key: _number(key, value) for key, value in values.items()})
+        new.update({key: number(key, value) for key, value in values.items()})
         sizes = [key for key in SIZES if new[key] != state[key]]
         if sizes:
             self._check_size(device, new["w"], new["l"])
