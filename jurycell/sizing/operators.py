@@ -231,7 +231,9 @@ def _gate_loop(operator, session, device, current, length, veg, vd, vs, m, limit
         # near -0.9 (pfet at ss, -40 C), so every third pass is an Aitken step as well
         run.append(new_gate)
         if len(run) == 3:
-            new_gate = _aitken(*run) or new_gate
+            extrapolated = _aitken(*run)
+            if extrapolated is not None:
+                new_gate = extrapolated
             run = [new_gate]
         session.set(kind, vg=new_gate, **({"vd": new_gate} if diode else {}))
         found = width_iteration(simulated_current(session, device), target, w_min, w_max,

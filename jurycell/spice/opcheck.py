@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 import tempfile
@@ -8,8 +7,8 @@ from pathlib import Path
 import jinja2
 from spicelib import RawRead
 
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
+from .library import LibraryError, check_corner
+
 MODELS = ("nfet_01v8", "pfet_01v8")
 TOLERANCE = 0.01
 TEMPLATE = jinja2.Environment(
@@ -48,13 +47,15 @@ class Device:
 
 
 def deck(devices, corner="tt", temperature=27.0):
-    if corner not in CORNERS:
-        raise OpCheckError(f"unknown corner {corner!r}")
+    try:
+        library = check_corner(corner)
+    except LibraryError as error:
+        raise OpCheckError(str(error)) from None
     names = [d.name for d in devices]
     if not devices or len(set(names)) != len(names):
         raise OpCheckError("the deck needs devices with distinct names")
     return TEMPLATE.render(devices=devices, corner=corner, temperature=temperature,
-                           library=LIBRARY)
+                           library=library)
 
 
 def simulate(devices, corner="tt", temperature=27.0, folder=None):
