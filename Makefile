@@ -4,6 +4,7 @@ CELLS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open(
 # cells whose devices need a tap ring and end dummies, and the bare rings
 CHECKED := $(shell $(PYTHON) -c "import tomllib; print(' '.join(n for n, s in tomllib.load(open('design/primitives.toml', 'rb')).items() if s['family'] in ('guard_ring', 'mirror', 'diffpair', 'pass_array')))")
 BENCHES := $(basename $(notdir $(wildcard xschem/tb/*.sch)))
+REGULATOR := ldo_amplifier ldo
 
 .PHONY: all install layout netlists benches checks test signoff clean
 
@@ -16,7 +17,9 @@ install:
 layout:
 	$(PYTHON) -m jurycell.layout --out build/gds
 
-netlists: $(CELLS:%=build/netlist/%.spice)
+netlists: $(CELLS:%=build/netlist/%.spice) $(REGULATOR:%=build/netlist/%.spice)
+
+build/netlist/ldo.spice: xschem/ldo_amplifier.sch xschem/ldo_amplifier.sym
 
 build/netlist/%.spice: xschem/%.sch | build/netlist $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set top_subckt 1; set lvs_netlist 1' -o build/netlist $<

@@ -39,9 +39,9 @@ def _instance(device):
     raise ValueError(f"{device['name']}: no schematic symbol for device kind {kind!r}")
 
 
-def schematic(name, info):
+def schematic(name, info, note=NOTE):
     lines = [HEADER, "G {}\n", "K {}\n", "V {}\n", "S {}\n", "E {}\n"]
-    lines.append(f"T {{{NOTE}}} -100 -200 0 0 0.3 0.3 {{}}\n")
+    lines.append(f"T {{{note}}} -100 -200 0 0 0.3 0.3 {{}}\n")
     label = 0
     for k, device in enumerate(info["devices"]):
         x, y = 200 * k, 0

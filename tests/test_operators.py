@@ -258,3 +258,16 @@ def test_ngspice_error_on_load_raises(tmp_path):
     library.write_text(".lib tt\n.endl tt\n")
     with pytest.raises(SimulatorError, match="circuit load failed"):
         Session("tt", library=library)
+
+
+def test_gate_loop_holds_an_early_pass_at_the_bound_and_settles_inside(sessions):
+    # The first pass of this weak-inversion diode sets its gate from the threshold of a
+    # 4.2 um finger, where even the narrowest finger carries more than the target.
+    result = opvgd(sessions("ss", -40.0), "pfet_01v8", 0.8e-6, 0.5, -0.11, 1.5, m=10)
+    assert 0.42 < result.w < 10
+    assert abs(result.current / 0.08e-6 - 1) < 0.01
+
+
+def test_gate_loop_that_settles_below_the_range_names_the_bound(sessions):
+    with pytest.raises(WidthBoundError, match="lower bound 0.42 um"):
+        opvgd(sessions("tt", 27.0), "nfet_01v8", 1e-12, 1.0, 0.3, 0.0)

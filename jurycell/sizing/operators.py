@@ -24,6 +24,10 @@ class SizingError(RuntimeError):
 class WidthBoundError(SizingError):
     """A width step would leave the model's width range; the message names the bound."""
 
+    def __init__(self, message, bound=None):
+        super().__init__(message)
+        self.bound = bound
+
 
 class IterationLimitError(SizingError):
     """An iteration reached its step limit; the message names the last two iterates."""
@@ -84,10 +88,10 @@ def width_iteration(current, target, w_min, w_max, damped=True, aitken=True, lim
     def check(width):
         if width < w_min:
             raise WidthBoundError(f"{name}: the step to W = {width:.6g} um leaves the model "
-                                  f"range below its lower bound {w_min:g} um")
+                                  f"range below its lower bound {w_min:g} um", w_min)
         if width > w_max:
             raise WidthBoundError(f"{name}: the step to W = {width:.6g} um leaves the model "
-                                  f"range above its upper bound {w_max:g} um")
+                                  f"range above its upper bound {w_max:g} um", w_max)
 
     if damped and alpha is None:
         if 10 * w_min > w_max:
@@ -223,7 +227,7 @@ def _gate_loop(operator, session, device, current, length, veg, vd, vs, m, limit
     session.set(kind, w=10 * w_min, l=length, vd=vd, vg=vs + sign * veg, vs=vs, vb=vs)
     session.run()
     vth = session.get(kind, "vth")
-    width, gate, alpha = 10 * w_min, None, None
+    width, gate, alpha, outside = 10 * w_min, None, None, None
     steps, iterates, passes, run = 0, [], [], []
     for _ in range(GATE_LIMIT):
         new_gate = vs + sign * (veg + vth)
@@ -236,9 +240,20 @@ def _gate_loop(operator, session, device, current, length, veg, vd, vs, m, limit
                 new_gate = extrapolated
             run = [new_gate]
         session.set(kind, vg=new_gate, **({"vd": new_gate} if diode else {}))
-        found = width_iteration(simulated_current(session, device), target, w_min, w_max,
-                                limit=limit, start=width, alpha=alpha, name=name)
-        alpha = found.alpha
+        # An early pass sets the gate from the threshold of a width far from the answer,
+        # so its width may lie outside the range. Such a pass is held at the bound and the
+        # loop goes on, and only a loop that settles there raises the bound error.
+        try:
+            found = width_iteration(simulated_current(session, device), target, w_min, w_max,
+                                    limit=limit, start=width, alpha=alpha, name=name)
+            alpha, outside = found.alpha, None
+        except WidthBoundError as error:
+            if error.bound is None or (outside is not None and outside.bound == error.bound
+                                       and gate is not None and
+                                       _close(new_gate, gate, VOLTAGE_RELTOL, VOLTAGE_ABSTOL)):
+                raise
+            found = WidthResult(error.bound, [error.bound], 0, None)
+            alpha, outside = None, error
         steps += len(found.iterates) - 1
         iterates += found.iterates
         session.set(kind, w=found.width)
@@ -249,6 +264,8 @@ def _gate_loop(operator, session, device, current, length, veg, vd, vs, m, limit
                 and _close(found.width, width, WIDTH_RELTOL, WIDTH_ABSTOL))
         width, gate = found.width, new_gate
         if done:
+            if outside is not None:
+                raise outside
             break
     else:
         (g1, w1), (g2, w2) = passes[-2:]
