@@ -19,7 +19,7 @@ layout:
 
 netlists: $(CELLS:%=build/netlist/%.spice) $(REGULATOR:%=build/netlist/%.spice)
 
-build/netlist/ldo.spice: xschem/ldo_amplifier.sch xschem/ldo_amplifier.sym
+build/netlist/ldo.spice: xschem/ldo_amplifier.sch xschem/ldo_amplifier.sym xschem/ldo.sym
 
 build/netlist/%.spice: xschem/%.sch | build/netlist $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set top_subckt 1; set lvs_netlist 1' -o build/netlist $<
@@ -42,6 +42,7 @@ test:
 
 signoff:
 	signoff run signoff/primitives.toml
+	signoff run signoff/ldo.toml
 
 clean:
 	rm -rf build

@@ -12,12 +12,12 @@ CORNERS = [("tt", 27.0), ("ss", -40.0), ("ff", 125.0)]
 
 # operator, device, arguments, fingers
 CASES = [
-    ("opw", "nfet_01v8", dict(current=10e-6, length=0.5, vd=0.9, vg=0.8, vs=0.0, vb=0.0), 1),
-    ("opw", "pfet_01v8", dict(current=20e-6, length=0.5, vd=0.9, vg=0.5, vs=1.8, vb=1.8), 2),
-    ("opvg", "nfet_01v8", dict(current=5e-6, length=1.0, veg=0.1, vd=1.0, vs=0.2), 1),
-    ("opvg", "pfet_01v8", dict(current=8e-6, length=1.0, veg=0.15, vd=0.6, vs=1.5), 2),
-    ("opvgd", "nfet_01v8", dict(current=4e-6, length=2.0, veg=0.05, vs=0.0), 1),
-    ("opvgd", "pfet_01v8", dict(current=4e-6, length=2.0, veg=0.2, vs=1.8), 1),
+    ("opw", "nfet_01v8", dict(current=10e-6, length=0.6, vd=0.9, vg=0.8, vs=0.0, vb=0.0), 1),
+    ("opw", "pfet_01v8", dict(current=20e-6, length=0.6, vd=0.9, vg=0.5, vs=1.8, vb=1.8), 2),
+    ("opvg", "nfet_01v8", dict(current=5e-6, length=1.2, veg=0.1, vd=1.0, vs=0.2), 1),
+    ("opvg", "pfet_01v8", dict(current=8e-6, length=1.2, veg=0.15, vd=0.6, vs=1.5), 2),
+    ("opvgd", "nfet_01v8", dict(current=4e-6, length=2.4, veg=0.05, vs=0.0), 1),
+    ("opvgd", "pfet_01v8", dict(current=4e-6, length=2.4, veg=0.2, vs=1.8), 1),
 ]
 OPERATORS = {"opw": opw, "opvg": opvg, "opvgd": opvgd}
 

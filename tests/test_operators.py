@@ -5,13 +5,13 @@ from pathlib import Path
 
 import pytest
 
-from jurycell.sizing.operators import (GRID, IterationLimitError, WidthBoundError, opvg, opvgd,
+from jurycell.sizing.operators import (GRID, IterationLimitError, SizingError, WidthBoundError, opvg, opvgd,
                                        opw, simulated_current, width_iteration)
 from jurycell.spice.library import ModelRangeError, UnknownCornerError, width_range
 from jurycell.spice.session import Session, SessionReplacedError, SimulatorError
 
 ROOT = Path(__file__).resolve().parents[1]
-NFET_BIAS = dict(l=0.5, vd=0.9, vg=0.7, vs=0.0, vb=0.0)
+NFET_BIAS = dict(l=0.6, vd=0.9, vg=0.7, vs=0.0, vb=0.0)
 
 
 @pytest.fixture(scope="module")
@@ -76,12 +76,12 @@ def test_undamped_iteration_moves_away_from_the_answer(sessions):
 
 
 CASES = [
-    (opw, "nfet_01v8", dict(current=10e-6, length=0.5, vd=0.9, vg=0.7, vs=0.0, vb=0.0)),
-    (opw, "pfet_01v8", dict(current=10e-6, length=0.5, vd=0.9, vg=0.6, vs=1.8, vb=1.8)),
-    (opvg, "nfet_01v8", dict(current=10e-6, length=1.0, veg=0.15, vd=0.9, vs=0.2)),
-    (opvg, "pfet_01v8", dict(current=5e-6, length=1.0, veg=0.15, vd=0.6, vs=1.8)),
-    (opvgd, "nfet_01v8", dict(current=20e-6, length=0.5, veg=0.1, vs=0.0, m=4)),
-    (opvgd, "pfet_01v8", dict(current=8e-6, length=2.0, veg=0.05, vs=1.5)),
+    (opw, "nfet_01v8", dict(current=10e-6, length=0.6, vd=0.9, vg=0.7, vs=0.0, vb=0.0)),
+    (opw, "pfet_01v8", dict(current=10e-6, length=0.6, vd=0.9, vg=0.6, vs=1.8, vb=1.8)),
+    (opvg, "nfet_01v8", dict(current=10e-6, length=1.2, veg=0.15, vd=0.9, vs=0.2)),
+    (opvg, "pfet_01v8", dict(current=5e-6, length=1.2, veg=0.15, vd=0.6, vs=1.8)),
+    (opvgd, "nfet_01v8", dict(current=20e-6, length=0.6, veg=0.1, vs=0.0, m=4)),
+    (opvgd, "pfet_01v8", dict(current=8e-6, length=2.4, veg=0.05, vs=1.5)),
 ]
 
 
@@ -112,12 +112,24 @@ def test_operator_width_reproduces_current(sessions, operator, device, inputs):
 def test_width_past_the_widest_bin_names_the_bound(sessions):
     session = sessions()
     bias = dict(vd=1.2, vg=0.5, vs=1.5, vb=1.5)
-    assert width_range("pfet_01v8", 0.18) == (0.42, 1010.0)
-    session.set("pfet", w=1000.0, l=0.18, **bias)
+    assert width_range("pfet_01v8", 0.2) == (0.42, 1010.0)
+    session.set("pfet", w=1000.0, l=0.2, **bias)
     session.run()
     target = 2 * session.get("pfet", "id")
     with pytest.raises(WidthBoundError, match="upper bound 1010 um"):
-        opw(session, "pfet_01v8", target, 0.18, **bias)
+        opw(session, "pfet_01v8", target, 0.2, **bias)
+
+
+@pytest.mark.parametrize("device,length", [("pfet_01v8", 0.18), ("nfet_01v8", 0.5),
+                                           ("nfet_01v8", 2.0)])
+def test_length_on_a_bin_edge_is_refused(sessions, device, length):
+    with pytest.raises(SizingError, match="edge between two model bins"):
+        opw(sessions(), device, 1e-6, length, 0.9, 0.7, 0.0, 0.0)
+
+
+def test_length_just_inside_a_bin_is_sized(sessions):
+    result = opw(sessions(), "nfet_01v8", 10e-6, 0.501, 0.9, 0.7, 0.0, 0.0)
+    assert abs(result.current / 10e-6 - 1) < 0.01
 
 
 def test_session_refuses_a_width_with_no_model_and_runs_the_bin_edge(sessions):
@@ -195,7 +207,7 @@ def test_iteration_limit_of_one_names_operator_device_and_iterates(sessions):
     with pytest.raises(IterationLimitError,
                        match=r"OPW nfet_01v8: .* limit of 1 steps, last iterates "
                              r"W = 4\.2 and [0-9.]+ um"):
-        opw(session, "nfet_01v8", 10e-6, 0.5, 0.9, 0.7, 0.0, 0.0, limit=1)
+        opw(session, "nfet_01v8", 10e-6, 0.6, 0.9, 0.7, 0.0, 0.0, limit=1)
 
 
 @pytest.mark.parametrize("args, message", [
@@ -246,7 +258,7 @@ def test_second_session_reloads_the_circuit_and_detaches_the_first(sessions):
 
 def test_gate_loop_settles_where_the_plain_loop_oscillates(sessions):
     session = sessions("ss", -40.0)
-    result = opvg(session, "pfet_01v8", 8e-6, 1.0, veg=0.15, vd=0.6, vs=1.5, m=2)
+    result = opvg(session, "pfet_01v8", 8e-6, 1.2, veg=0.15, vd=0.6, vs=1.5, m=2)
     session.set("pfet", w=result.w, l=result.l, vd=result.vd, vg=result.vg, vs=result.vs,
                 vb=result.vb)
     session.run()
@@ -263,11 +275,11 @@ def test_ngspice_error_on_load_raises(tmp_path):
 def test_gate_loop_holds_an_early_pass_at_the_bound_and_settles_inside(sessions):
     # The first pass of this weak-inversion diode sets its gate from the threshold of a
     # 4.2 um finger, where even the narrowest finger carries more than the target.
-    result = opvgd(sessions("ss", -40.0), "pfet_01v8", 0.8e-6, 0.5, -0.11, 1.5, m=10)
+    result = opvgd(sessions("ss", -40.0), "pfet_01v8", 0.8e-6, 0.6, -0.11, 1.5, m=10)
     assert 0.42 < result.w < 10
     assert abs(result.current / 0.08e-6 - 1) < 0.01
 
 
 def test_gate_loop_that_settles_below_the_range_names_the_bound(sessions):
     with pytest.raises(WidthBoundError, match="lower bound 0.42 um"):
-        opvgd(sessions("tt", 27.0), "nfet_01v8", 1e-12, 1.0, 0.3, 0.0)
+        opvgd(sessions("tt", 27.0), "nfet_01v8", 1e-12, 1.2, 0.3, 0.0)

@@ -44,19 +44,20 @@ INPUTS = {
     "V_FOLD": 1.235,
     "V_XR": 0.579,
     "V_VBD": 1.317,
-    "V_DD": 0.5876,
-    "V_PASS_GATE": 0.37,
+    "V_DD": 0.53,
+    "V_PASS_GATE": 0.335,
     "N_PASS": 400,
     "C_CC": 18e-12,
     "C_OUT": 40e-12,
     "C_B": 5.5e-12,
 }
 
-# lengths and finger counts of every device, by role
+# Lengths and finger counts of every device, by role. Every length lies inside a model
+# bin, because on a shared edge ngspice picks a bin by rounding.
 LENGTHS = {
-    "bias_diode": 0.5, "bias_follower": 1.0, "bias_master": 2.0, "fold_diode": 2.0,
-    "input": 1.0, "mirror": 4.0, "cascode": 0.5, "cascode_bias": 8.0, "replica": 0.5,
-    "detector_load": 0.25, "boost": 0.5, "pass": 0.18,
+    "bias_diode": 0.6, "bias_follower": 1.2, "bias_master": 2.4, "fold_diode": 2.4,
+    "input": 1.2, "mirror": 4.5, "cascode": 0.6, "cascode_bias": 9.0, "replica": 0.6,
+    "detector_load": 0.3, "boost": 0.6, "pass": 0.2,
 }
 FINGERS = {
     "bias_follower": 2, "input": 4, "mirror": 2, "cascode": 4, "cascode_bias": 1,

@@ -1,6 +1,7 @@
 import math
 from dataclasses import asdict, dataclass, field
 
+from ..spice.library import inner_length_edges
 from ..spice.session import number
 
 DEVICES = {"nfet_01v8": "nfet", "pfet_01v8": "pfet"}
@@ -185,6 +186,13 @@ def _prepare(session, device, current, length, m):
     if isinstance(m, bool) or not isinstance(m, int) or m < 1:
         raise ValueError(f"m = {m!r} must be a whole number of at least 1")
     length = number("L", length)
+    # On a shared edge ngspice takes either bin by how the length was rounded, so a
+    # literal length and a parameter can land in bins whose currents differ by a quarter.
+    edges = inner_length_edges(device, session.corner, session.library)
+    if any(abs(length - edge) <= 1e-6 for edge in edges):
+        raise SizingError(f"{device}: L = {length:g} um lies on an edge between two model bins "
+                          f"({', '.join(f'{edge:g}' for edge in edges)} um); choose a length "
+                          f"inside a bin")
     low, high = session.width_range(kind, length)
     return kind, current / m, length, max(MIN_WIDTH, low), high
 

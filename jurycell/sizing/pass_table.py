@@ -12,7 +12,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from spicelib import RawRead
 
-from ..spice.library import LibraryError, check_corner
+from ..spice.library import SPICEINIT, LibraryError, check_corner
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "ldo.limits.toml"
@@ -75,7 +75,7 @@ def simulate(process, temperature, length=LENGTH, library=None):
     text = deck(process, temperature, length, library)
     with tempfile.TemporaryDirectory() as run:
         run = Path(run)
-        (run / ".spiceinit").write_text("set num_threads=1\n")
+        (run / ".spiceinit").write_text(SPICEINIT)
         (run / "table.spice").write_text(text)
         result = subprocess.run(["ngspice", "-b", "-o", "table.log", "table.spice"],
                                 cwd=run, capture_output=True, text=True, timeout=600)

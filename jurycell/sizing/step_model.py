@@ -15,7 +15,7 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq, root
 
-from ..spice.library import default_library
+from ..spice.library import SPICEINIT, default_library
 from .pass_table import ROOT, PassTable, PassTableError, table
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
@@ -551,7 +551,7 @@ def run_comparison_deck(deck=COMPARISON_DECK):
     root = default_library().parents[3]
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
-        (folder / ".spiceinit").write_text("set num_threads=1\n")
+        (folder / ".spiceinit").write_text(SPICEINIT)
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
                                 text=True, timeout=600,
                                 env={**os.environ, "PDK_ROOT": str(root)})

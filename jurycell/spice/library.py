@@ -9,6 +9,11 @@ DEVICES = ("nfet_01v8", "pfet_01v8")
 # a size within this many um of a bin edge counts as on it, which is stricter than ngspice
 EDGE_TOLERANCE = 1e-9
 
+# The kit's own spinit asserts HSPICE compatibility, and sign-off runs with it too. Without
+# it a kit transistor takes other bins, so the booster's dead zone and the pass leakage at
+# no load both moved by about a quarter in the regulator, and every run here sets it.
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
+
 
 class LibraryError(ValueError):
     """The model library is missing, or has no such section or device."""
@@ -171,6 +176,12 @@ def _span(intervals, what, device):
 def length_range(device, corner="tt", library=None):
     """Lowest and highest length in um that finds a model bin."""
     return _span([(b.lmin, b.lmax) for b in bins(device, corner, library)], "length", device)
+
+
+def inner_length_edges(device, corner="tt", library=None):
+    """Lengths in um where one bin ends and the next begins."""
+    found = bins(device, corner, library)
+    return sorted({b.lmin for b in found} & {b.lmax for b in found})
 
 
 def width_range(device, length, corner="tt", library=None):

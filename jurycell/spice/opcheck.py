@@ -7,7 +7,7 @@ from pathlib import Path
 import jinja2
 from spicelib import RawRead
 
-from .library import LibraryError, check_corner
+from .library import SPICEINIT, LibraryError, check_corner
 
 MODELS = ("nfet_01v8", "pfet_01v8")
 TOLERANCE = 0.01
@@ -63,7 +63,7 @@ def simulate(devices, corner="tt", temperature=27.0, folder=None):
     text = deck(devices, corner, temperature)
     with tempfile.TemporaryDirectory(dir=folder) as run:
         run = Path(run)
-        (run / ".spiceinit").write_text("set num_threads=1\n")
+        (run / ".spiceinit").write_text(SPICEINIT)
         (run / "op.spice").write_text(text)
         result = subprocess.run(["ngspice", "-b", "-r", "op.raw", "-o", "op.log", "op.spice"],
                                 cwd=run, capture_output=True, text=True, timeout=600)

@@ -3,7 +3,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from .library import LibraryError, check_corner
+from .library import SPICEINIT, LibraryError, check_corner
 
 # typical sheet values of cap_mim_m3_1 in the kit's r+c model section
 MIM_AREA_F_PER_UM2 = 2.0e-15
@@ -40,7 +40,7 @@ def resistances(lengths, corner="tt", temperature=27.0, model="res_xhigh_po_0p35
     lines += [".endc", ".end"]
     with tempfile.TemporaryDirectory() as folder:
         run = Path(folder)
-        (run / ".spiceinit").write_text("set num_threads=1\n")
+        (run / ".spiceinit").write_text(SPICEINIT)
         (run / "r.spice").write_text("\n".join(lines) + "\n")
         result = subprocess.run(["ngspice", "-b", "r.spice"], cwd=run, capture_output=True,
                                 text=True, timeout=300)

@@ -1,8 +1,12 @@
+import os
+import tempfile
+from pathlib import Path
 import ctypes
 import ctypes.util
 import math
 
-from .library import EDGE_TOLERANCE, ModelRangeError, check_corner, width_range
+from .library import (EDGE_TOLERANCE, SPICEINIT, ModelRangeError, check_corner,
+                      width_range)
 
 KINDS = {"nfet": "nfet_01v8", "pfet": "pfet_01v8"}
 SIZES = ("w", "l")
@@ -61,8 +65,19 @@ class _Engine:
         self._start()
 
     def _start(self):
-        self.lib.ngSpice_Init(*self._callbacks, None, None, None, None)
-        self.command("set num_threads=1")
+        # ngspice fixes its compatibility mode while it starts, from the .spiceinit in
+        # SPICE_USERINIT_DIR, so a later 'set ngbehavior' would come too late
+        self._init = tempfile.TemporaryDirectory(prefix="jurycell-spiceinit-")
+        Path(self._init.name, ".spiceinit").write_text(SPICEINIT)
+        previous = os.environ.get("SPICE_USERINIT_DIR")
+        os.environ["SPICE_USERINIT_DIR"] = self._init.name
+        try:
+            self.lib.ngSpice_Init(*self._callbacks, None, None, None, None)
+        finally:
+            if previous is None:
+                del os.environ["SPICE_USERINIT_DIR"]
+            else:
+                os.environ["SPICE_USERINIT_DIR"] = previous
         # the BSIM4 parameter check writes bsim4v5.out into the working directory for
         # some ss bins, so it is switched off, and the kit's models are used as they are
         self.command("set ng_nomodcheck")

@@ -1,0 +1,49 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/vsource.sym} -400 0 0 0 {name=Vin value="pwl(0 0 1u \{vdd\})" savecurrent=false}
+C {devices/lab_pin.sym} -400 -30 0 0 {name=l1 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} -400 30 0 0 {name=l2 sig_type=std_logic lab=0}
+C {devices/vsource.sym} -300 0 0 0 {name=Vref value=1.2 savecurrent=false}
+C {devices/lab_pin.sym} -300 -30 0 0 {name=l3 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} -300 30 0 0 {name=l4 sig_type=std_logic lab=0}
+C {ldo.sym} 0 0 0 0 {name=xdut}
+C {devices/lab_pin.sym} -100 -40 0 0 {name=l5 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 100 -40 0 1 {name=l6 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} -100 40 0 0 {name=l7 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} -100 0 0 0 {name=l8 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 0 80 0 0 {name=l9 sig_type=std_logic lab=0}
+C {devices/bsource.sym} 300 0 0 0 {name=Bload VAR=I FUNC="0.5m*min(20, max(0, floor((time - 20u)/10u)))*min(1, max(0, V(VOUT)/0.6))" m=1}
+C {devices/lab_pin.sym} 300 -30 0 0 {name=l10 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 300 30 0 0 {name=l11 sig_type=std_logic lab=0}
+C {devices/code_shown.sym} -400 200 0 0 {name=control only_toplevel=false value="
+.control
+set num_threads=1
+* The string's res_xhigh_po body turns to a negative resistance some 140 V across it, so
+* its model has a second operating point with VOUT near -17 V, which ngspice's op reached
+* at random loads and mismatch samples. The bench therefore powers the regulator up from
+* zero, settles it for 29 us, and then raises the load in 0.5 mA stairs of 10 us each.
+tran 20n 230u uic
+meas tran supply avg i(vin) from=28u to=29.9u
+let iq_ua = -1e6 * supply
+echo iq_ua = $&iq_ua
+let vout_min = 1e3
+let vout_max = -1e3
+let stair = 0
+while stair < 21
+  meas tran settled find v(vout) at=$&stair*10u+29.9u
+  if settled < vout_min
+    let vout_min = settled
+  end
+  if settled > vout_max
+    let vout_max = settled
+  end
+  let stair = stair + 1
+end
+echo vout_min = $&vout_min
+echo vout_max = $&vout_max
+.endc
+"}
