@@ -232,7 +232,7 @@ def test_cli_refuses_an_unknown_device_and_the_nokit_corner():
 
 def test_cli_prints_the_result_as_json():
     done = cli("OPVGD", "nfet_01v8", "--corner", "tt", "--temp", "27", "--id", "10e-6",
-               "--l", "0.5", "--veg", "0.1", "--vs", "0")
+               "--l", "0.6", "--veg", "0.1", "--vs", "0")
     assert done.returncode == 0, done.stderr
     report = json.loads(done.stdout)
     assert {"w", "vth", "vg", "vd", "simulator_calls"} <= set(report)

@@ -1,15 +1,19 @@
+import json
 import math
 
 import numpy as np
 import pytest
 
-from jurycell.sizing.pass_table import (NOTE, PassTable, PassTableError, deck, load,
-                                        specification_corners, table_path)
+from jurycell.sizing import pass_table
+from jurycell.sizing.pass_table import (NOTE, SIZES, PassTable, PassTableError, deck,
+                                        design_finger, load, specification_corners, table_path)
 from jurycell.sizing.step_model import (COMPARISON, SETTLING_LIMIT, UNDERSHOOT_LIMIT_MV,
                                         Amplifier, Booster, MarginUndefinedError, Regulator,
-                                        comparison_regulator, corner_table, load_step, loop_gain,
-                                        meets, run_comparison_deck, settling_time, simulate,
-                                        step_figures, undershoot, worst)
+                                        StepModelError, accepted_point, comparison_regulator,
+                                        corner_table, design_point, design_point_deck,
+                                        design_regulator, design_values, load_step, loop_gain,
+                                        meets, run_batch, run_comparison_deck, settling_time,
+                                        simulate, step_figures, undershoot, worst)
 
 GRID = np.round(np.arange(0, 1.95 + 1e-9, 0.05), 6)
 # an amplifier limit far above any current here keeps the amplifier linear
@@ -166,6 +170,40 @@ def test_both_paths_match_the_second_review_deck(load, recorded):
     assert loop_gain(regulator, load).phase_margin == pytest.approx(recorded, abs=1.5)
 
 
+# booster
+
+@pytest.mark.parametrize("current, pulled", [(0.0, 0.0), (3e-6, 0.0), (5.9e-6, 0.0),
+                                             (6e-6, 0.0), (6.5e-6, 8e-6), (9e-6, 48e-6)])
+def test_dead_zone_pull_is_zero_below_the_ratio_and_k_times_the_excess_above(current, pulled):
+    booster = Booster(gain=16, standing=3e-6, sink_ratio=2)
+    assert booster.pull(current) == pytest.approx(pulled, rel=1e-12, abs=1e-18)
+    assert booster.gate_standing == 0 and booster.quiescent == 3e-6
+
+
+def test_balanced_pull_returns_the_standing_current():
+    booster = Booster(gain=16, standing=3e-6)
+    assert booster.pull(1e-6) == pytest.approx(-32e-6, rel=1e-12)
+    assert booster.pull(9e-6) == pytest.approx(96e-6, rel=1e-12)
+    assert booster.gate_standing == pytest.approx(48e-6, rel=1e-12)
+
+
+def test_sink_ratio_below_one_is_refused():
+    with pytest.raises(StepModelError, match="below 1"):
+        Booster(sink_ratio=0.9)
+
+
+@pytest.mark.parametrize("final, acts", [(0.2e-3, False), (10e-3, True)])
+def test_dead_zone_booster_acts_only_on_a_large_step(final, acts):
+    def figure(gain):
+        booster = Booster(coupling=5.5e-12, gain=gain, standing=3e-6, sink_ratio=2)
+        regulator = Regulator(corner_table("ff_hot"), 1.95, booster=booster)
+        return undershoot(simulate(regulator, load_step(0.1e-3, final), 1.5e-6))
+
+    assert (figure(16) < 0.9 * figure(0)) is acts
+    if not acts:
+        assert figure(16) == pytest.approx(figure(0), rel=1e-6)
+
+
 # pass tables
 
 def small_table(path):
@@ -204,12 +242,51 @@ def test_unknown_corner_fails():
 
 
 def test_committed_tables_cover_the_specification_corners():
+    entry = json.loads(SIZES.read_text())["devices"]["pass"]
     for name, (process, temperature) in specification_corners().items():
         path = table_path(name)
         assert path.read_text().splitlines()[0] == NOTE
         assert path.stat().st_size < 150_000
-        table = load(path, 0.18)
+        table = load(path, entry["w"], entry["l"])
         assert (table.process, table.temperature) == (process, temperature)
+
+
+def test_table_of_another_finger_is_refused(tmp_path):
+    small_table(tmp_path / "table.csv")
+    with pytest.raises(PassTableError, match="not 0.25 um"):
+        load(tmp_path / "table.csv", length=0.25)
+    with pytest.raises(PassTableError, match="not 7 um"):
+        load(tmp_path / "table.csv", width=7.0)
+
+
+# pass finger
+
+def test_finger_defaults_to_the_sizing_table():
+    entry = json.loads(SIZES.read_text())["devices"]["pass"]
+    finger = design_finger()
+    assert (finger.width, finger.length, finger.count) == (entry["w"], entry["l"], entry["m"])
+    assert f"w={entry['w']:g} l={entry['l']:g} nf=1 m=1" in deck("tt", 27.0)
+    assert "w=6 l=0.3 nf=1 m=1" in deck("tt", 27.0, width=6.0, length=0.3)
+
+
+def test_missing_sizing_table_fails(tmp_path):
+    with pytest.raises(PassTableError, match="no sizing table"):
+        design_finger(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("width, length, message", [(5.745, 0.18, "L = 0.18 um lies on the edge"),
+                                                     (5.745, 0.25, "L = 0.25 um lies on the edge"),
+                                                     (5.0, 0.2, "W = 5 um lies on the edge"),
+                                                     (5.745, 0.1, "outside the model range")])
+def test_finger_on_a_bin_edge_or_outside_the_bins_is_refused(width, length, message):
+    with pytest.raises(PassTableError, match=message):
+        deck("tt", 27.0, width=width, length=length)
+
+
+def test_generator_refuses_a_length_on_a_bin_edge(tmp_path, capsys):
+    assert pass_table.main(["--length", "0.18", "--corner", "tt", "--out", str(tmp_path)]) == 1
+    assert "edge between two model bins" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
 
 
 # transistor-level comparison
@@ -225,3 +302,73 @@ def test_model_follows_the_transistor_level_deck(deck_figures, case):
     reference = deck_figures[case.name]
     assert model["undershoot_mv"] == pytest.approx(reference["undershoot_mv"], rel=0.15)
     assert model["minimum_ns"] == pytest.approx(reference["minimum_ns"], rel=0.15, abs=2.0)
+
+
+def test_comparison_deck_has_dead_zone_cases():
+    assert sum(case.sink_ratio == 2 for case in COMPARISON) == 3
+
+
+# design cases
+
+def design_figures(vout=1.2, early=1.2):
+    return dict(vout=vout, early=early, transconductance=54e-6, fold_current=-5.9e-6,
+                detector_current=3.1e-6, tail_current=5.8e-6)
+
+
+def test_design_point_within_the_window_is_accepted():
+    point = accepted_point("ff_hot", 1.95, design_figures())
+    assert (point.vout, point.fold_current, point.detector_current) == (1.2, 5.9e-6, 3.1e-6)
+    assert point.tail_ratio == pytest.approx(5.8 / 3.1, rel=1e-12)
+
+
+@pytest.mark.parametrize("figures, message", [
+    (design_figures(vout=-17.0, early=-17.0), "outside 1 to 1.4 V"),
+    (design_figures(vout=1.45, early=1.45), "outside 1 to 1.4 V"),
+    (design_figures(vout=1.2, early=1.21), "still moved"),
+    ({"vout": 1.2, "early": 1.2}, "lacks"),
+])
+def test_design_point_off_its_solution_or_unsettled_is_refused(figures, message):
+    with pytest.raises(StepModelError, match=message):
+        accepted_point("ff_hot", 1.95, figures)
+
+
+def test_design_point_of_an_unknown_corner_fails():
+    with pytest.raises(StepModelError, match="nokit"):
+        design_point_deck("nokit", 1.5)
+
+
+def test_design_values_come_from_the_sizing_table(tmp_path):
+    entries = json.loads(SIZES.read_text())
+    values = design_values()
+    assert values.compensation == pytest.approx(
+        entries["capacitors"]["compensation"]["m"] * 1.8228e-12, rel=1e-12)
+    assert values.coupling == pytest.approx(entries["capacitors"]["booster"]["m"] * 1.8228e-12,
+                                            rel=1e-12)
+    assert values.gain == (entries["devices"]["booster_output"]["m"]
+                           / entries["devices"]["booster_diode"]["m"])
+    entries["capacitors"]["booster"]["w"] = 20.0
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(entries))
+    with pytest.raises(StepModelError, match="capacitor booster"):
+        design_values(path)
+
+
+def test_design_point_runs_the_regulator_netlist():
+    point = design_point("ff_hot", 1.95)
+    assert 1.19 < point.vout < 1.21
+    assert 10e-6 < point.transconductance < 500e-6
+    assert 0.5e-6 < point.detector_current < point.fold_current < 50e-6
+    booster = design_regulator(point, 0.0).booster
+    assert (booster.gain, booster.sink_ratio, booster.standing) == (16, 2,
+                                                                    point.detector_current)
+
+
+@pytest.mark.parametrize("mode, passes", [("", False), ('echo "mode $ngbehavior"', True)])
+def test_batch_run_proves_its_compatibility_mode(mode, passes):
+    text = "\n".join(["mode check", "r1 a 0 1", "v1 a 0 1", ".control", mode, "op", ".endc",
+                      ".end", ""])
+    if passes:
+        assert "mode hsa" in run_batch(text, "mode.spice")
+    else:
+        with pytest.raises(StepModelError, match="not hsa"):
+            run_batch(text, "mode.spice")

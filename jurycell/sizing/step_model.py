@@ -1,5 +1,6 @@
 import argparse
 import bisect
+import json
 import math
 import os
 import re
@@ -15,8 +16,8 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq, root
 
-from ..spice.library import SPICEINIT, default_library
-from .pass_table import ROOT, PassTable, PassTableError, table
+from ..spice.library import SPICEINIT, LibraryError, check_corner, default_library
+from .pass_table import ROOT, SIZES, PassTable, PassTableError, specification_corners, table
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 UNDERSHOOT_LIMIT_MV = 200.0
@@ -511,6 +512,8 @@ class ComparisonCase:
     gain: float
     standing: float
     mirror_capacitance: float = 0.0
+    sink_ratio: float = 1.0
+    coupling: float = 2e-12
 
 
 COMPARISON = (
@@ -522,6 +525,11 @@ COMPARISON = (
     ComparisonCase("k30_gate_standing_5u", 30, 5e-6 / 30),
     ComparisonCase("k100_gate_standing_5u", 100, 5e-6 / 100),
     ComparisonCase("k30_gate_standing_5u_mirror_pole", 30, 5e-6 / 30, 155e-15),
+    ComparisonCase("k30_dead_zone_standing_5u", 30, 5e-6, sink_ratio=2.0),
+    ComparisonCase("k16_dead_zone_standing_3u_coupling_5p5", 16, 3e-6, sink_ratio=2.0,
+                   coupling=5.4684e-12),
+    ComparisonCase("k16_dead_zone_standing_3u_coupling_5p5_mirror_pole", 16, 3e-6, 85e-15,
+                   sink_ratio=2.0, coupling=5.4684e-12),
 )
 
 
@@ -533,8 +541,9 @@ def corner_table(name):
 def comparison_regulator(case):
     booster = None
     if case.gain:
-        booster = Booster(coupling=2e-12, gain=case.gain, standing=case.standing,
-                          mirror_capacitance=case.mirror_capacitance)
+        booster = Booster(coupling=case.coupling, gain=case.gain, standing=case.standing,
+                          mirror_capacitance=case.mirror_capacitance,
+                          sink_ratio=case.sink_ratio)
     return Regulator(corner_table("ff_hot"), 1.95, booster=booster)
 
 
@@ -546,23 +555,41 @@ def step_figures(regulator):
     return dict(undershoot_mv=undershoot(run), minimum_ns=(lowest - run.load.start) * 1e9)
 
 
-def run_comparison_deck(deck=COMPARISON_DECK):
-    """Run the transistor-level deck in batch and return its figures by case name."""
+def run_batch(text, name):
+    """Run a deck in batch in a fresh folder with the project's .spiceinit, return its output.
+
+    The deck is copied next to the .spiceinit, because ngspice also reads a .spiceinit
+    from the deck's own folder. The deck must echo its ngbehavior, and a run whose mode
+    is not the kit's HSPICE compatibility mode fails.
+    """
     root = default_library().parents[3]
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
         (folder / ".spiceinit").write_text(SPICEINIT)
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
-                                text=True, timeout=600,
-                                env={**os.environ, "PDK_ROOT": str(root)})
-    text = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^\s*error", text, re.I | re.M):
-        bad = [line for line in text.splitlines() if "error" in line.lower()]
-        raise StepModelError(f"ngspice failed on {deck} (exit {result.returncode}): "
-                             f"{bad[0] if bad else text.strip()[-200:]}")
+        (folder / name).write_text(text)
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True,
+                                text=True, env={**os.environ, "PDK_ROOT": str(root)})
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^\s*error", output, re.I | re.M):
+        bad = [line for line in output.splitlines() if "error" in line.lower()]
+        raise StepModelError(f"ngspice failed on {name} (exit {result.returncode}): "
+                             f"{bad[0] if bad else output.strip()[-200:]}")
+    mode = re.search(r"^mode (\S*)", output, re.M)
+    if mode is None or mode.group(1) != "hsa":
+        raise StepModelError(f"{name} ran in mode {mode.group(1) if mode else 'unknown'!r}, "
+                             f"not hsa")
+    return output
+
+
+def run_comparison_deck(deck=COMPARISON_DECK):
+    """Run the transistor-level deck in batch and return its figures by case name."""
+    text = run_batch(Path(deck).read_text(), Path(deck).name)
     found = {}
     for index, value, minimum in re.findall(
             r"^figures case (\d+) undershoot_mv (\S+) minimum_ns (\S+)", text, re.M):
+        if int(index) >= len(COMPARISON):
+            raise StepModelError(f"{deck} printed case {index}, beyond the {len(COMPARISON)} "
+                                 f"cases of the model")
         found[COMPARISON[int(index)].name] = dict(undershoot_mv=float(value),
                                                   minimum_ns=float(minimum))
     if len(found) != len(COMPARISON):
@@ -701,6 +728,186 @@ def size(jobs=None):
     return picks, dict(sorted(summary.items()))
 
 
+NETLIST = ROOT / "build" / "netlist" / "ldo.spice"
+DESIGN_ROWS = (("ff_hot", 1.95), ("tt", 1.5), ("ss_cold", 1.5), ("ss_hot", 1.5))
+DESIGN_LOAD = 0.1e-3
+DESIGN_SINK_RATIO = 2.0
+# every capacitor of the design is an array of 30 x 30 um MiM units of 1.8228 pF
+MIM_MODEL = "cap_mim_m3_1"
+MIM_UNIT_SIZE = 30.0
+MIM_UNIT_CAPACITANCE = 1.8228e-12
+POWER_UP = 30e-6
+VOUT_WINDOW = (1.0, 1.4)
+SETTLED_CHANGE = 1e-3
+DESIGN_PROBES = {"transconductance": ("input_sense", "nfet_01v8", "gm"),
+                 "fold_current": ("fold_output", "pfet_01v8", "id"),
+                 "detector_current": ("detector", "nfet_01v8", "id"),
+                 "tail_current": ("tail", "nfet_01v8", "id")}
+
+
+@dataclass(frozen=True)
+class DesignValues:
+    """Capacitors in F and the booster's gain, from the sizing table."""
+    compensation: float
+    output_capacitance: float
+    coupling: float
+    gain: float
+
+
+def design_values(sizes=SIZES):
+    try:
+        entries = json.loads(Path(sizes).read_text())
+        capacitors, devices = entries["capacitors"], entries["devices"]
+        found = {}
+        for name in ("compensation", "output", "booster"):
+            entry = capacitors[name]
+            if (entry["model"] != MIM_MODEL or entry["w"] != MIM_UNIT_SIZE
+                    or entry["l"] != MIM_UNIT_SIZE):
+                raise StepModelError(f"{sizes}: capacitor {name} is not made of "
+                                     f"{MIM_UNIT_SIZE:g} x {MIM_UNIT_SIZE:g} um {MIM_MODEL} units")
+            found[name] = int(entry["m"]) * MIM_UNIT_CAPACITANCE
+        diode, output = devices["booster_diode"], devices["booster_output"]
+    except FileNotFoundError:
+        raise StepModelError(f"no sizing table at {sizes}; "
+                             f"python -m jurycell.sizing.ldo_plan writes it") from None
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise StepModelError(f"{sizes} lacks a capacitor or booster entry ({error})") from None
+    if (diode["w"], diode["l"]) != (output["w"], output["l"]):
+        raise StepModelError(f"{sizes}: booster_diode and booster_output differ in size")
+    return DesignValues(found["compensation"], found["output"], found["booster"],
+                        output["m"] / diode["m"])
+
+
+@dataclass(frozen=True)
+class DesignPoint:
+    """Values of the transistor-level regulator at 0.1 mA that the model takes over."""
+    corner: str
+    vin: float
+    vout: float
+    transconductance: float
+    fold_current: float
+    detector_current: float
+    tail_current: float
+
+    @property
+    def tail_ratio(self):
+        """Tail current over the detector's rest current.
+
+        booster_sink is the tail's twin on the same bias, so this is the sink ratio
+        that the transistors set, less the copy's own gain.
+        """
+        return self.tail_current / self.detector_current
+
+
+def design_point_deck(corner, vin, netlist=NETLIST, library=None):
+    """Deck that powers the regulator up at 0.1 mA and echoes VOUT and the probed values.
+
+    The regulator is powered up from zero in a transient, because a plain op can land
+    on a second solution with VOUT near -17 V, where the string's res_xhigh_po body has
+    turned to a negative resistance.
+    """
+    corners = specification_corners()
+    if corner not in corners:
+        raise StepModelError(f"no corner {corner!r} in the specification "
+                             f"({', '.join(corners)})")
+    process, temperature = corners[corner]
+    try:
+        path = check_corner(process, library)
+    except LibraryError as error:
+        raise StepModelError(str(error)) from None
+    if not Path(netlist).is_file():
+        raise StepModelError(f"no netlist at {netlist}; "
+                             f"mkdir -p ~/.xschem && make netlists writes it")
+    probes = {key: f"@m.xdut.xamplifier.xm{device}.msky130_fd_pr__{model}[{value}]"
+              for key, (device, model, value) in DESIGN_PROBES.items()}
+    lines = [
+        f"regulator at {DESIGN_LOAD * 1e3:g} mA, {process} at {temperature:g} C, "
+        f"VIN {vin:g} V",
+        f".lib {path} {process}",
+        f".temp {temperature:g}",
+        f".include {Path(netlist).resolve()}",
+        f"vin vin 0 pwl(0 0 1u {vin:g})",
+        "vref vref 0 1.2",
+        "xdut vin vout vout vref 0 ldo",
+        "* the load tapers below 0.6 V so that no solution far below ground can carry it",
+        f"bload vout 0 i = {DESIGN_LOAD:g}*min(1, max(0, v(vout)/0.6))",
+        f".save v(vout) {' '.join(probes.values())}",
+        ".control",
+        'echo "mode $ngbehavior"',
+        f"tran 10n {POWER_UP * 1e6:g}u uic",
+        "let last = length(time) - 1",
+        f"meas tran early find v(vout) at={(POWER_UP - 1e-6) * 1e6:g}u",
+        "let final_vout = v(vout)[last]",
+        'echo "point vout $&final_vout"',
+        'echo "point early $&early"',
+    ]
+    for key, probe in probes.items():
+        lines += [f"let {key} = {probe}[last]", f'echo "point {key} $&{key}"']
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def design_point(corner, vin, netlist=NETLIST):
+    """VOUT, gm_ea, the folding current and the detector current at 0.1 mA after power-up."""
+    output = run_batch(design_point_deck(corner, vin, netlist), f"{corner}.spice")
+    found = {key: float(value)
+             for key, value in re.findall(r"^point (\w+) (\S+)", output, re.M)}
+    return accepted_point(corner, vin, found)
+
+
+def accepted_point(corner, vin, found):
+    """The design point of echoed values, refused unless VOUT is in its window and settled."""
+    missing = {"vout", "early", *DESIGN_PROBES} - set(found)
+    if missing:
+        raise StepModelError(f"the {corner} operating point lacks {', '.join(sorted(missing))}")
+    low, high = VOUT_WINDOW
+    if not low <= found["vout"] <= high:
+        raise StepModelError(f"the {corner} operating point has VOUT = {found['vout']:.4g} V, "
+                             f"outside {low:g} to {high:g} V")
+    if abs(found["vout"] - found["early"]) > SETTLED_CHANGE:
+        raise StepModelError(f"VOUT at {corner} still moved by "
+                             f"{abs(found['vout'] - found['early']) * 1e3:.3g} mV in the last "
+                             f"microsecond of the power-up")
+    return DesignPoint(corner, vin, found["vout"], found["transconductance"],
+                       abs(found["fold_current"]), abs(found["detector_current"]),
+                       abs(found["tail_current"]))
+
+
+def design_regulator(point, load_capacitance, values=None, sink_ratio=DESIGN_SINK_RATIO):
+    """The chosen design in the model, with the amplifier and detector of an operating point.
+
+    Both amplifier limits take the folding current, and the mirror input carries K + 1
+    unit gates as in the sizing study.
+    """
+    values = values or design_values()
+    amplifier = Amplifier(transconductance=point.transconductance,
+                          sink_limit=point.fold_current, source_limit=point.fold_current)
+    booster = Booster(coupling=values.coupling, gain=values.gain,
+                      standing=point.detector_current, sink_ratio=sink_ratio,
+                      mirror_capacitance=(values.gain + 1) * MIRROR_UNIT_CAPACITANCE)
+    return Regulator(corner_table(point.corner), point.vin,
+                     compensation=values.compensation,
+                     output_capacitance=values.output_capacitance,
+                     load_capacitance=load_capacitance, amplifier=amplifier, booster=booster)
+
+
+def design(netlist=NETLIST):
+    """Operating points and model figures of the chosen design, by row label.
+
+    Each row is run with the sink ratio of 2 and again with the tail ratio of its
+    operating point.
+    """
+    values = design_values()
+    points, figures = {}, {}
+    for corner, vin in DESIGN_ROWS:
+        point = points[corner] = design_point(corner, vin, netlist)
+        for capacitance in LOAD_CAPACITANCES:
+            row = step_figures(design_regulator(point, capacitance, values))
+            again = design_regulator(point, capacitance, values, max(1.0, point.tail_ratio))
+            row["tail_ratio_undershoot_mv"] = step_figures(again)["undershoot_mv"]
+            figures[_label(corner, capacitance)] = row
+    return values, points, figures
+
+
 def _print_figures(prefix, figures, digits=1):
     for key, value in figures.items():
         print(f"{prefix}{key} = {value:.{digits}f}")
@@ -746,6 +953,8 @@ def main(argv=None):
     commands.add_parser("compare", help="run the cases in the model and in ngspice")
     sizing = commands.add_parser("size", help="size the booster")
     sizing.add_argument("--jobs", type=int, default=None, help="worker processes")
+    commands.add_parser("design", help="run the chosen design in the model, with the "
+                                       "amplifier and detector of ngspice operating points")
     args = parser.parse_args(argv)
     unknown = set(getattr(args, "names", None) or []) - {c.name for c in COMPARISON}
     if unknown:
@@ -765,6 +974,23 @@ def main(argv=None):
                 _print_figures(f"ngspice.{case.name}.", deck[case.name], digits=2)
                 error = model["undershoot_mv"] / deck[case.name]["undershoot_mv"] - 1
                 print(f"error.{case.name}.undershoot_pct = {100 * error:+.2f}")
+        elif args.command == "design":
+            values, points, figures = design()
+            print(f"design.cc_pf = {values.compensation * 1e12:.4g}")
+            print(f"design.c_out_pf = {values.output_capacitance * 1e12:.4g}")
+            print(f"design.c_b_pf = {values.coupling * 1e12:.4g}")
+            print(f"design.k = {values.gain:g}")
+            print(f"design.sink_ratio = {DESIGN_SINK_RATIO:g}")
+            for corner, point in points.items():
+                print(f"design.{corner}.vin_v = {point.vin:g}")
+                print(f"design.{corner}.vout_v = {point.vout:.4f}")
+                print(f"design.{corner}.gm_ea_us = {point.transconductance * 1e6:.2f}")
+                print(f"design.{corner}.sink_limit_ua = {point.fold_current * 1e6:.3f}")
+                print(f"design.{corner}.detector_ua = {point.detector_current * 1e6:.3f}")
+                print(f"design.{corner}.tail_ua = {point.tail_current * 1e6:.3f}")
+                print(f"design.{corner}.tail_ratio = {point.tail_ratio:.3f}")
+            for label, row in figures.items():
+                _print_figures(f"design.{label}.", row)
         else:
             picks, summary = size(args.jobs)
             for name in ("meets_limit", "meets_target"):

@@ -5,11 +5,11 @@
 
 The first command installs the pinned Python packages and builds every layout, schematic netlist and testbench into `build/`. The second runs the tests.
 
-jurycell-ldo is a library of SKY130 analog layout primitives drawn with klayout.db from the project's own device generators, a set of fixed-point sizing operators that size transistors by simulation, and a capless LDO (VIN 1.5 to 1.95 V, VOUT 1.2 V, 0 to 10 mA) built from them. This release holds the device generators, the six primitive families at three sizes each and the sizing engine with its operators OPW, OPVG and OPVGD, described in [doc/sizing.md](doc/sizing.md). The other primitives and the regulator follow, and every item not built or not met yet is listed in `signoff/pending`.
+jurycell-ldo is a library of SKY130 analog layout primitives drawn with klayout.db from the project's own device generators, a set of fixed-point sizing operators that size transistors by simulation, and a capless LDO (VIN 1.5 to 1.95 V, VOUT 1.2 V, 0 to 10 mA) built from them. This release holds the device generators, the six primitive families at three sizes each, the sizing engine with its operators OPW, OPVG and OPVGD ([doc/sizing.md](doc/sizing.md)), and the regulator's design plan, schematic and testbenches, signed off on the schematic ([doc/ldo_design.md](doc/ldo_design.md)). The regulator's layout follows, and every item not built or not met yet is listed in `signoff/pending`.
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the build machine. It runs the kit's DRC (KLayout deck and Magic), LVS by netgen on Magic's extraction, RC extraction and the project's testbenches on the extracted netlists at every corner of the specification. `make signoff` runs it on each configuration in `signoff/`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in `signoff/pending`, and is not signed off.
+The project needs the sign-off command `signoff`, which is installed on the build machine. It runs the kit's DRC (KLayout deck and Magic), LVS by netgen on Magic's extraction, RC extraction and the project's testbenches on the extracted netlists at every corner of the specification. `make signoff` runs it on each configuration in `signoff/`: `primitives.toml` for the 18 primitive cells and `ldo.toml` for the regulator. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in `signoff/pending`, and is not signed off.
 
 The limits are copied unchanged from the project's locked specification into `signoff/*.limits.toml` and must not be edited.
 
@@ -78,6 +78,22 @@ The run ends SIGNOFF OPEN, because signoff's LVS does not compare a cell whose s
 
 Each bench figure is compared once with a second calculation in `tests/test_benches.py`, `tests/test_divider.py` and `tests/test_mimcap.py` (an extra mirror finger reads 5%, a planted pair offset matches a swept balance point, a planted 0.5 ohm adds 5 mV of drop, tap voltages against k/N, reference capacitances against the kit's sheet values).
 
+## Regulator
+
+The regulator's sizes come from a design graph evaluated with the operators at ss, -40 C and VIN 1.5 V. `python -m jurycell.sizing.ldo_plan` writes the sizing table `design/ldo.sizes.json` and its record [doc/ldo_plan.md](doc/ldo_plan.md), and `python -m jurycell.regulator` draws `xschem/ldo_amplifier.sch` and `xschem/ldo.sch` from the table. The symbol `xschem/ldo.sym` is hand-drawn. Tests fail when a committed table, schematic or netlist differs from a fresh run.
+
+| bench | runs | prints |
+| --- | --- | --- |
+| dc | power-up, then the load in 0.5 mA stairs from 0 to 10 mA | vout_min, vout_max, iq_ua |
+| loop | Tian probe between VOUT and SENSE at 0, 0.1 and 10 mA with 0 and 100 pF, and VIN's ac at 0.1 and 10 mA | pm_no_load_deg, pm_light_deg, pm_heavy_deg, the three _cmax_deg figures, gain_heavy_db, psrr_1k_db |
+| step | 0.1 to 10 mA in 100 ns with 0 and 100 pF, and 0 to 0.1 mA in 100 ns with 100 pF for 16 us | undershoot_mv, undershoot_cmax_mv, settling_no_load_us |
+| mc | power-up, then 0 and 10 mA for one mismatch sample | vout_ok |
+| startup | VIN from 0 to 1.5 V in 1 us with VREF present | startup_us |
+
+The settling and start-up times are measured by `python -m jurycell.measure` from the waveforms that the step and startup benches write, as the benches' post scripts. A waveform still outside its band at the end of the run reports ten times the run's length, so it cannot pass a limit. `signoff run signoff/ldo.toml` ends SIGNOFF OPEN, because the regulator is not laid out yet and the undershoot rows miss by 6.5 and 0.6 mV at ss, 125 C. The worst figure of every row is in [doc/ldo_design.md](doc/ldo_design.md).
+
+The amplifier's own benches (gain against output level, the no-load rule, offset, gm_ea, supply and adaptive-bias currents, the adaptive bias's response and the sink current against the booster's standing current) run outside sign-off with `python -m jurycell.amplifier_benches`, which writes [doc/amplifier_benches.md](doc/amplifier_benches.md). The two-node load-step model that sized the booster is described in [doc/step_model.md](doc/step_model.md).
+
 ## Layout checks
 
 `python -m jurycell.layout.checks GDS CELL` fails a transistor cell whose devices lack a closed tap ring, or whose rows lack a dummy finger tied to the ring at either end. On a ring cell it checks that the ring is one closed net carrying its port label.
@@ -87,10 +103,13 @@ Each bench figure is compared once with a second calculation in `tests/test_benc
 | path | holds |
 | --- | --- |
 | jurycell/layout/ | layer and rule table, device generators, primitives, checks |
-| jurycell/spice/ | libngspice session, model bins, plain .op re-check |
-| jurycell/sizing/ | operators, design graph, mirror table, speed benchmark |
+| jurycell/spice/ | libngspice session, model bins, plain .op re-check, resistor and MiM values |
+| jurycell/sizing/ | operators, design graph, mirror table, speed benchmark, regulator design plan, pass tables and load-step model |
+| jurycell/regulator.py | regulator and amplifier schematics from the sizing table |
+| jurycell/measure.py | settling and start-up times for the regulator's benches |
+| jurycell/amplifier_benches.py | amplifier benches outside sign-off |
 | xschem/ | generated cell schematics and symbols, testbenches in `tb/` |
-| design/ | size tables |
+| design/ | size tables, pass-finger tables |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | tests/ | tests, with own inputs in `tests/cases` and taken files in `tests/fixtures` |
-| doc/ | design review table, sizing engine, generated mirror table and speed figures |
+| doc/ | design review table, sizing engine, generated mirror table and speed figures, regulator design, plan record, amplifier benches, load-step model |

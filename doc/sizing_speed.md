@@ -6,15 +6,15 @@ Each row solves one finger for its target current with the bias held. Calls coun
 
 | device | I_D per finger | L (um) | method | W (um) | calls | time (ms) | time per call (ms) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| nfet_01v8 | 10 uA | 0.5 | damped with Aitken | 2.2347 | 5 | 73.6 | 14.72 |
-| nfet_01v8 | 10 uA | 0.5 | damped without Aitken | 2.2347 | 5 | 52.1 | 10.42 |
-| nfet_01v8 | 10 uA | 0.5 | brentq | 2.2347 | 6 | 57.7 | 9.62 |
-| nfet_01v8 | 2 uA | 1 | damped with Aitken | 15.9344 | 5 | 52.3 | 10.47 |
-| nfet_01v8 | 2 uA | 1 | damped without Aitken | 15.9344 | 6 | 67.1 | 11.19 |
-| nfet_01v8 | 2 uA | 1 | brentq | 15.9344 | 6 | 63.3 | 10.55 |
-| pfet_01v8 | 10 uA | 0.5 | damped with Aitken | 3.6477 | 4 | 54.1 | 13.51 |
-| pfet_01v8 | 10 uA | 0.5 | damped without Aitken | 3.6477 | 5 | 68.2 | 13.63 |
-| pfet_01v8 | 10 uA | 0.5 | brentq | 3.6477 | 6 | 84.1 | 14.02 |
-| pfet_01v8 | 1000 uA | 0.18 | damped with Aitken | 199.5499 | 4 | 53.1 | 13.28 |
-| pfet_01v8 | 1000 uA | 0.18 | damped without Aitken | 199.5498 | 6 | 86.9 | 14.48 |
-| pfet_01v8 | 1000 uA | 0.18 | brentq | 199.5499 | 5 | 77.1 | 15.42 |
+| nfet_01v8 | 10 uA | 0.6 | damped with Aitken | 2.2575 | 5 | 69.7 | 13.94 |
+| nfet_01v8 | 10 uA | 0.6 | damped without Aitken | 2.2575 | 5 | 64.0 | 12.81 |
+| nfet_01v8 | 10 uA | 0.6 | brentq | 2.2575 | 6 | 76.1 | 12.69 |
+| nfet_01v8 | 2 uA | 1.2 | damped with Aitken | 16.0873 | 5 | 65.6 | 13.12 |
+| nfet_01v8 | 2 uA | 1.2 | damped without Aitken | 16.0873 | 7 | 99.6 | 14.23 |
+| nfet_01v8 | 2 uA | 1.2 | brentq | 16.0873 | 6 | 82.1 | 13.68 |
+| pfet_01v8 | 10 uA | 0.6 | damped with Aitken | 5.2967 | 5 | 74.1 | 14.83 |
+| pfet_01v8 | 10 uA | 0.6 | damped without Aitken | 5.2968 | 6 | 86.8 | 14.46 |
+| pfet_01v8 | 10 uA | 0.6 | brentq | 5.2968 | 6 | 86.4 | 14.40 |
+| pfet_01v8 | 1000 uA | 0.2 | damped with Aitken | 298.5599 | 4 | 57.6 | 14.39 |
+| pfet_01v8 | 1000 uA | 0.2 | damped without Aitken | 298.5578 | 6 | 86.3 | 14.39 |
+| pfet_01v8 | 1000 uA | 0.2 | brentq | 298.5586 | 5 | 73.6 | 14.71 |
