@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before any design work, and the first table below keeps
 each finding with its failing case, its severity, the change made in the plan
-and the test or run that covers it. No part of the LDO is built yet, so every
-covering test or run is still open.
+and the test or run that covers it. The regulator now exists as a schematic, so
+the covering runs below name the sign-off run on the schematic
+(``signoff run signoff/ldo.toml``, figures in ``doc/ldo_design.md``) or the
+amplifier benches (``python -m jurycell.amplifier_benches``, figures in
+``doc/amplifier_benches.md``). Runs on the extracted netlist are still open.
 
 Findings on the plan
 --------------------
@@ -31,9 +34,11 @@ Findings on the plan
        leg that reaches VIN - 0.1 V or a longer pass device, and the budget in
        section Quiescent current is rebuilt from measured currents with the
        1.43 bias spread.
-     - Rows vout_max and iq at ff_hot and VIN 1.95 V, a schematic table of
-       pass current against gate level at that corner, and the same point with
-       res high (open).
+     - Rows vout_max and iq at ff_hot and VIN 1.95 V on the schematic (1.2037 V
+       and 25.6 uA at worst). The folding sources carry the full tail current,
+       so the output reaches the no-load level. The table of pass current
+       against gate level and the res-high point are in the amplifier benches'
+       DR1 section. Extraction open.
    * - DR2
      - A 0.1 to 10 mA load step in 100 ns at ff, 125 C, VIN 1.95 V needs the
        gate to fall 0.40 V. A folded cascode sinks no more than its folding
@@ -46,9 +51,10 @@ Findings on the plan
        pull-up (154 to 165 mV in the same check). Adaptive bias, if used,
        scales every branch. The booster is sized in the two-node model before
        the amplifier's current is fixed.
-     - The two-node model as product code with its tests and one comparison
-       with a transistor-level run, and row undershoot at all seven corners
-       and both VIN on the schematic and after extraction (open).
+     - The two-node model (``jurycell.sizing.step_model``, compared with a
+       transistor-level deck within 4.1%), and rows undershoot and
+       undershoot_cload_max on the schematic. They miss at ss_hot, VIN 1.5 V
+       with 206.5 and 200.6 mV and stay pending. Extraction open.
    * - DR3
      - pm_light at ff, 125 C, VIN 1.95 V. The pass device gives 1.4 to
        1.8 mS at 0.1 mA instead of the 3 mS assumed, and the p2 expression
@@ -58,8 +64,9 @@ Findings on the plan
      - The plan, section Loop, uses the corrected p2 and starts from C_OUT
        40 pF, CC 10 to 15 pF and gm_ea near 100 uS, with a schematic target
        of 55 deg at every corner.
-     - Rows pm_light and pm_heavy at seven corners and both VIN, and the
-       comp_cap_quarter fault (open).
+     - Rows pm_light and pm_heavy on the schematic (81.9 and 88.8 deg at
+       worst). The comp_cap_quarter fault is caught by pm_no_load_cload_max
+       (30.7 deg), because pm_light keeps 64.2 deg at a quarter of CC.
    * - DR4
      - With the feedback wired to VOUT inside the cell, no loop probe can be
        inserted into the flat extracted netlist, so pm_light, pm_heavy,
@@ -68,8 +75,10 @@ Findings on the plan
      - The amplifier's feedback input becomes the SENSE pin (the plan,
        section The regulator). The loop bench closes SENSE on VOUT through a
        Tian probe, and a user ties it to VOUT at the load.
-     - The loop bench run by the sign-off command on the extracted netlist
-       (open).
+     - The loop bench closes SENSE on VOUT through the Tian probe and runs on
+       the schematic, where a loop broken at SENSE agrees within 0.5 deg
+       (``tests/test_ldo_benches.py``). The run on the extracted netlist is
+       open.
    * - DR5
      - The widest pfet_01v8 bin at L = 0.18 um ends at 1010 um, and ngspice
        finds no model at 1020 um. A single wide device and 5 um fingers also
@@ -79,8 +88,9 @@ Findings on the plan
      - The plan, section Operators, sizes one finger at its drawn width
        against I_D / m and bounds the iteration to the model's width range,
        with an error that names the bound.
-     - A test at a bin edge, and the plain .op re-check of the pass finger
-       and of the finger array (open).
+     - A test at the widest bin's bound, a test that refuses a length on a
+       bin edge, and the plain .op re-check of the pass finger in the
+       regulator's plan (within 0.3%).
    * - DR6
      - The damped step used g without defining it. Read as I_D / I_DT - 1,
        the step from W_min = 0.42 um lands at -0.64 um, and an undamped test
@@ -92,7 +102,7 @@ Findings on the plan
        the answer and shows the distance growing over a fixed count inside
        the model's range.
      - A unit test on a device whose current is linear in W, and the undamped
-       divergence test (open).
+       divergence test (``tests/test_operators.py``).
    * - DR7
      - With 5 uA branches and about 150 uS, a mirror error of fraction e
        shifts VOUT by about 33 e mV. A 2 to 1 error moves it only 18 to 31 mV
@@ -103,7 +113,8 @@ Findings on the plan
        output-side NMOS device of the folding mirror four times (36 to
        62 mV), names spec:vout_max alone and confirms the catch on the
        schematic before layout.
-     - The mirror_missized fault entry in the sign-off run (open).
+     - The mirror_missized fault entry on the schematic, caught by vout_max
+       (1.245 to 1.282 V at the 14 corner points).
    * - DR8
      - At ss, -40 C, VIN 1.5 V and 10 mA, halving the pass width moves the
        gate only from 0.36 to 0.29 V and costs about 3 dB of pass-stage gain,
@@ -115,8 +126,11 @@ Findings on the plan
        that floor and the half-width gate 30 mV below it. If no width does
        so without weakening the design, the fault stays in and its miss is
        listed.
-     - The pass_half_width fault entry, and a schematic record of gain_heavy
-       at both widths (open).
+     - The amplifier benches measure the gain against the output level at ss,
+       -40 C. The gain holds down to about 0.25 V, and the pass gate sits at
+       0.335 V at full width. Half the width leaves gain_heavy at 69.4 dB
+       against 75.9 dB, so the pass_half_width fault is not caught without a
+       weaker amplifier and is listed in ``signoff/pending``.
    * - DR9
      - About 180 ngspice runs with roughly 4 s of model loading each turn the
        45 min estimate made for 8 cores into 69 to 140 min on a 2-core
@@ -126,8 +140,9 @@ Findings on the plan
        loop bench, lets the operator re-checks of a plan share one .op deck,
        and times a whole CI run under taskset -c 0,1 against 50 min once the
        LDO sign-off lands.
-     - The timed 2-core CI run, recorded with its date in the design
-       description (open).
+     - The regulator's sign-off on the schematic timed under taskset -c 0,1,
+       recorded in ``doc/ldo_design.md``. The whole CI run on 2 cores is open
+       until the layout signs off.
 
 Cases from a second reading
 ---------------------------
@@ -164,7 +179,8 @@ further phase. All three cases held.
        least 45 deg at every corner and both VIN, and a no-load settling
        transient for a small load step. Both run with the booster at its
        standing current.
-     - not built yet
+     - pm_no_load and settling_no_load on the schematic: 73.1 deg and
+       1.06 us at worst
    * - R2-2
      - The booster senses VOUT through its coupling capacitor, so a probe
        between VOUT and SENSE opens only the amplifier path and leaves the
@@ -179,7 +195,8 @@ further phase. All three cases held.
      - The booster's coupling capacitor is connected to SENSE, so the loop
        probe opens both paths, and every loop bench runs with the booster
        biased at its standing current.
-     - not built yet
+     - the booster capacitor's bottom plate is on SENSE in the schematic, and
+       its dead zone leaves the booster out of every small-signal path
    * - R2-3
      - Neither the requirements nor the port table give a load capacitance.
        200 pF of on-chip load beside C_OUT at 0.1 mA moves p2 from about 30 to
@@ -191,7 +208,8 @@ further phase. All three cases held.
        case was about 36 deg.
      - A load-capacitance range is stated in the port table and in the
        datasheet, and the loop and step benches run at both ends of it.
-     - not built yet
+     - the locked rows for 100 pF: 56.7, 72.2 and 88.6 deg and 200.6 mV at
+       worst on the schematic
 
 The booster result also contradicts the plan's statement in section Load step
 that the booster does not touch the loop's small-signal margins. With its
@@ -200,3 +218,70 @@ opened the margin falls from 71.2 to 57.9 deg at 0.1 mA and from 27.5 to
 11.9 deg at no load. Coupling the booster to SENSE changes only what the probe
 sees, because SENSE is tied to VOUT in the closed loop, so it does not recover
 this margin.
+
+Findings on the changed plan
+----------------------------
+
+The plan was changed after the second reading (booster on SENSE, a load
+capacitance of 0 to 100 pF, the crossover following the load). One reviewer
+hunted faults introduced or left by the change, with behavioural decks of the
+amplifier and booster around the kit's pass device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - test or run that covers it
+   * - DR10
+     - At no load the booster's standing current makes it a capacitance
+       K C_b from SENSE to the gate, and the margin stays below 45 deg for
+       any gm_ea (11 to 41 deg in the reviewer's model).
+     - high
+     - The booster's standing current scales with the load, and K C_b is kept
+       below CC.
+     - The schematic's booster subtracts its standing current ahead of the
+       gain (section Booster with a dead zone of the design description), so
+       it has no small-signal path and the K C_b rule does not apply. Rows
+       pm_no_load and pm_no_load_cload_max on the schematic: 73.1 and
+       56.7 deg at worst. This change of the booster has not had a review of
+       its own and is listed in ``signoff/pending``.
+   * - DR11
+     - A lower fixed gm_ea keeps the no-load margin but settles a 0 to 0.1 mA
+       step with 100 pF in 7 to 11 us against 5 us.
+     - high
+     - The adaptive bias must follow a 0 to 0.1 mA step within about 1 us.
+     - Row settling_no_load on the schematic (1.06 us at worst) and the
+       adaptive bias's response in the amplifier benches.
+   * - DR12
+     - A 3 us step run reads 0.3 to 0.6 us for designs that settle in 6 to
+       11 us, because the final value is the last sample.
+     - high
+     - The settling run lasts at least 15 us past the step, its final value is
+       the operating point at 0.1 mA, and a run still outside the band reports
+       a figure above the limit.
+     - The step bench runs 16 us past the step with the final value from the
+       op at 0.1 mA, and ``tests/test_measure.py`` holds a slow case outside the
+       band at the end (reported at ten times the run's length) and one just
+       inside.
+   * - DR13
+     - The CI budget summed to 57 min against 50 min with five load points and
+       3 us transients.
+     - medium
+     - Recount with six load points, shared decks and the long settling run.
+     - The loop points of a corner share one deck and the step transients
+       another. The regulator's sign-off on the schematic took the time
+       recorded in the design description under taskset -c 0,1.
+   * - DR14
+     - SENSE rising 1.2 V at power-up turns the detector off, and the matched
+       pull-up alone holds VOUT near 1.15 V for 15 to 125 us.
+     - medium
+     - The detector's source is clamped, and the amplifier's sink current
+       exceeds the booster's standing current twice at every corner and load.
+     - detector_clamp is a diode on the detector's source, and the dead zone
+       leaves no standing current or pull-up at the gate. Row startup on the
+       schematic: 9.96 us at worst, and the sink ratio in the amplifier
+       benches.

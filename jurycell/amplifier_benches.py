@@ -27,14 +27,45 @@ LOADS = (0.0, 0.1e-3, 10e-3)
 LOAD_CAPACITANCE = 100e-12
 TIMEOUT = 600
 
+# power-up and settled stretches
+SUPPLY_RISE = 1e-6
+POWER_UP = 30e-6
+SETTLE = 20e-6
+RETURN_SETTLE = 40e-6
+WINDOW = 2e-6
+CONTROL_RAMP = 10e-9
+LOAD_RAMP = 1e-6
+LOAD_TAPER = 0.6
+VOLTAGE_DRIFT = 1e-6
+CURRENT_DRIFT = 1e-5
+CURRENT_FLOOR = 1e-15
+DIFFERENCE_DRIFT = 1e-3
+
+# held and pinned nodes
+STIFFNESS = 1e3
+TRACKING = 0.1
+HOLD_CAPACITANCE = 1e-9
+
+# small-signal steps
+PERTURBATION = 5e-6
+GM_STEPS = (1e-3, 2e-3)
+LINEARITY = 0.01
+
 GAIN_CORNER = "ss_cold"
 GAIN_SUPPLY = 1.5
 GAIN_LEVELS = tuple(round(0.2 + 0.05 * k, 3) for k in range(25))
-GAIN_FREQUENCY = 10.0
+GAIN_SHIFTS = (2e-3, 4e-3)
+GAIN_SENSE_STEP = 1e-3
 GAIN_WINDOW_DB = 6.0
-# a gate held by a source or the servo, or solved twice, may be off by this much
+GAIN_SETTLE = 15e-6
+NULL_SETTLE = 15e-6
+GAIN_PRINT = 50e-9
+PAUSE = 0.2e-6
+LEVEL_RAMP = 1e-6
+SHIFT_RAMP = 0.1e-6
+# a gate pinned, held or frozen may be off by this much
 LEVEL_TOLERANCE = 1e-3
-SERVO_GAIN = 1000.0
+SERVO_GAIN = 250.0
 SERVO_SWING = 0.3
 # DR8 gives the gate of a half-width pass device at 10 mA at the gain corner
 HALF_WIDTH_GATE = 0.29
@@ -46,16 +77,21 @@ DR1_SUPPLY = 1.95
 DR1_HEADROOMS = tuple(round(0.05 + 0.025 * k, 3) for k in range(11))
 DR1_SENSE_OFFSET = 0.030
 DR1_FRACTION = 0.5
+DR1_SETTLE = 5e-6
+TOP_SETTLE = 800e-6
+FREEZE_SETTLE = 1e-6
+DR1_PRINT = 100e-9
+PIN_RAMP = 0.1e-6
 
-STEP_START = 1e-6
 STEP_RAMP = 100e-9
 STEP_LOAD = 0.1e-3
-STEP_END = 21e-6
+STEP_WINDOW = 20e-6
 STEP_PRINT = 5e-9
 SETTLE_BAND = 0.10
 SETTLE_TARGET = 1e-6
 
 SINK_SENSE_OFFSET = -0.100
+SINK_SETTLE = 15e-6
 SINK_RATIO = 2.0
 STANDING_FLOOR = 1e-12
 
@@ -64,6 +100,16 @@ TAIL = "@m.xdut.xamplifier.xmtail.msky130_fd_pr__nfet_01v8[id]"
 BOOSTER = "@m.xdut.xamplifier.xmbooster_output.msky130_fd_pr__nfet_01v8[id]"
 INPUT_GM = "@m.xdut.xamplifier.xminput_sense.msky130_fd_pr__nfet_01v8[gm]"
 
+VOUT = "v(vout)"
+GATE = "v(gate)"
+SENSE = "v(sense)"
+SUPPLY = "i(vsupply)"
+INPUT = "i(vin)"
+GATE_CURRENT = "i(vgate_meter)"
+VOUT_CURRENT = "i(vvout_meter)"
+PASS = {INPUT: -1.0, SUPPLY: -1.0}
+STRING = {INPUT: -1.0, SUPPLY: -1.0, VOUT_CURRENT: -1.0}
+
 # the res-high library swaps these files of the corner's section
 RES_HIGH_SWAPS = (
     ("continuous/parameters_res_nom.spice", "continuous/parameters_res_high.spice"),
@@ -71,11 +117,9 @@ RES_HIGH_SWAPS = (
     ("rescap/res_typical__cap_typical__lin.spice", "rescap/res_high__cap_high__lin.spice"),
 )
 
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (.*)$")
-
 
 class BenchError(RuntimeError):
-    """A deck could not be built, ngspice failed, or a figure is missing or garbled."""
+    """A deck could not be built, ngspice failed, or a figure is missing, garbled or unsettled."""
 
 
 @dataclass(frozen=True)
@@ -196,225 +240,304 @@ def read_netlist(path=NETLIST):
         raise BenchError(f"no netlist at {path}; run make netlists first") from None
 
 
-# SENSE is the sum of four series sources, so one deck switches between closed
-# loop, a DC-only tie for the ac runs, a fixed drive and the gate servo by alter
-# alone. The low-passes that give vout_dc and gate_dc are driven by unit-gain copies.
-# A node tied through 1 TOhm alone passes the current tolerance while volts off, and
-# at ff, -40 C it let the operating point settle with VOUT at 2.8 V and the string's
-# inner nodes at +-70 V.
+# schedule
+
+# Every bench is one transient from zero, because the string's res_xhigh_po body turns
+# to a negative resistance some 140 V across it and an op can settle on that second
+# solution, with VOUT near -17 V. The pwl sources below set the load, SENSE and the
+# holding sources stretch by stretch, and the figures are read at each stretch's end.
+CONTROLS = ("load", "tie", "drive", "servo_on", "gate_freeze", "gate_pin", "gate_level",
+            "vout_pin")
+RESTING = dict(load=0.0, tie=1.0, drive=0.0, servo_on=0.0, gate_freeze=0.0, gate_pin=0.0,
+               gate_level=0.0, vout_pin=0.0)
+
+
+@dataclass(frozen=True)
+class Stretch:
+    name: str
+    length: float
+    settings: dict = field(default_factory=dict)
+    ramp: float = CONTROL_RAMP
+    read: bool = False
+
+
+def schedule(stretches, start=None):
+    """The pwl points of every control, the span of every stretch and the end of the run.
+
+    A control that changes at the start of a stretch ramps linearly to its new value
+    over the stretch's ramp and then holds it.
+    """
+    values = dict(RESTING, **(start or {}))
+    unknown = set(values) - set(CONTROLS)
+    points = {name: [(0.0, values[name])] for name in CONTROLS}
+    spans = {}
+    now = 0.0
+    for stretch in stretches:
+        unknown |= set(stretch.settings) - set(CONTROLS)
+        if stretch.name in spans:
+            raise BenchError(f"stretch {stretch.name} appears twice")
+        if not 0 < stretch.ramp < stretch.length:
+            raise BenchError(f"stretch {stretch.name}: ramp {stretch.ramp:g} s does not fit "
+                             f"in {stretch.length:g} s")
+        if stretch.read and stretch.length < stretch.ramp + 2 * WINDOW:
+            raise BenchError(f"stretch {stretch.name} is too short for two "
+                             f"{WINDOW * 1e6:g} us windows")
+        for name, value in stretch.settings.items():
+            if name in values and value != values[name]:
+                if now > points[name][-1][0]:
+                    points[name].append((now, values[name]))
+                points[name].append((now + stretch.ramp, value))
+                values[name] = value
+        spans[stretch.name] = (now, now + stretch.length)
+        now += stretch.length
+    if unknown:
+        raise BenchError(f"unknown control {', '.join(sorted(unknown))}")
+    for name in CONTROLS:
+        if points[name][-1][0] < now:
+            points[name].append((now, values[name]))
+    return points, spans, now
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.12g} {v:.12g}" for t, v in points) + ")"
+
+
+# bench frame
+
+# SENSE is tie x VOUT + drive + the servo's clamped integral. GATE can be frozen at its
+# present level by a sample held on gate_held, or pinned to gate_level, each through a
+# 1 kS behavioural conductance behind the 0 V meter vgate_meter. The servo integrates
+# the meter current, so with GATE pinned it finds the SENSE at which the amplifier
+# drives no current into GATE. VOUT can be pinned to VREF the same way.
 FRAME = """\
-vin vin 0 {vin}
+vin vin 0 pwl(0 0 {rise} {vin})
 vsupply vin avin 0
 vref vref 0 {vref}
 xdut vin vout sense vref 0 gate avin ldo_bench
 cload vout 0 {cload}
-iload vout 0 dc 0
-istep vout 0 dc 0 pwl(0 0 {start} 0 {top} {step})
-esense_full sense sense_a vout 0 1
-esense_dc sense_a sense_b vout_dc 0 0
-vsense_drive sense_b sense_c dc 0 ac 0
-bsense_servo sense_c 0 v = v(servo_on) * {swing} * tanh({servo} * (v(level) - v(gate_dc)) / {swing})
-vservo_on servo_on 0 0
-vlevel level 0 0
-evout_copy vout_copy 0 vout 0 1
-rvout_filter vout_copy vout_dc 1e3
-cvout_filter vout_dc 0 1e6
-egate_copy gate_copy 0 gate 0 1
-rgate_filter gate_copy gate_dc 1e3
-cgate_filter gate_dc 0 1e6
-cgate_ac gate gate_ac 1e-18
-vgate_ac gate_ac 0 0
-rgate_hold gate gate_hold 1e15
-vgate_hold gate_hold 0 0
-rvout_hold vout vout_hold 1e15
-vvout_hold vout_hold 0 {vref}
+{controls}
+bload vout 0 i = v(load) * min(1, max(0, v(vout) / {taper}))
+bsense sense 0 v = v(tie) * v(vout) + v(drive) + {swing} * tanh(v(servo) / {swing})
+vgate_meter gate gate_force 0
+bgate_freeze gate_force 0 i = {stiffness:g} * v(gate_freeze) * (v(gate_force) - v(gate_held))
+bgate_pin gate_force 0 i = {stiffness:g} * v(gate_pin) * (v(gate_force) - v(gate_level))
+bgate_track 0 gate_held i = {tracking:g} * (1 - v(gate_freeze)) * (v(gate) - v(gate_held))
+cgate_held gate_held 0 {hold:g}
+vvout_meter vout vout_force 0
+bvout_pin vout_force 0 i = {stiffness:g} * v(vout_pin) * (v(vout_force) - v(vref))
+bservo servo 0 i = {servo:g} * v(servo_on) * i(vgate_meter)
+cservo servo 0 {hold:g}
 """
-
-
-def mode(tie=0, dc_tie=0, drive=0.0, drive_ac=0, servo=0, level=0.0, gate_ac=False,
-         gate_hold=None, vout_hold=False):
-    """alter commands that set every switch of the frame, so no earlier mode leaks in."""
-    hold = gate_hold if gate_hold is not None else 0
-    return [f"alter esense_full gain = {tie}",
-            f"alter esense_dc gain = {dc_tie}",
-            f"alter vsense_drive dc = {drive}",
-            f"alter vsense_drive ac = {drive_ac}",
-            f"alter vservo_on dc = {servo}",
-            f"alter vlevel dc = {level}",
-            f"alter cgate_ac = {1 if gate_ac else 1e-18}",
-            f"alter rgate_hold = {1e-3 if gate_hold is not None else 1e15}",
-            f"alter vgate_hold dc = {hold}",
-            f"alter rvout_hold = {1e-3 if vout_hold else 1e15}"]
-
-
-CLOSED = dict(tie=1)
-GM = dict(dc_tie=1, drive_ac=1, gate_ac=True)
 
 
 @dataclass
 class Deck:
     name: str
-    lines: list = field(default_factory=list)
-    expected: list = field(default_factory=list)
-    waves: list = field(default_factory=list)
+    title: str
+    process: str
+    temperature: float
+    vin: float
+    stretches: list
+    vectors: tuple
+    print_step: float
+    start: dict = field(default_factory=dict)
+    resistors: str = "typical"
+    waves: tuple = ()
     body: str = ""
+    spans: dict = field(default_factory=dict)
+    stop: float = 0.0
 
-    def figure(self, name, expression):
-        if name in self.expected:
-            raise BenchError(f"deck {self.name} echoes {name} twice")
-        self.expected.append(name)
-        self.lines += [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
-
-    def analysis(self, command, settings, load=0.0):
-        # a failed analysis leaves the previous plot current, so every plot is dropped
-        # first and a stale vector cannot be echoed as a new figure
-        self.lines += ["destroy all", *mode(**settings), f"alter iload dc = {load:g}", command]
-
-    def text(self, title, library, temperature, cell, vin):
-        frame = FRAME.format(vin=vin, vref=VREF, cload=LOAD_CAPACITANCE, start=STEP_START,
-                             top=STEP_START + STEP_RAMP, step=STEP_LOAD, swing=SERVO_SWING,
+    def build(self, cell, library=None):
+        points, self.spans, self.stop = schedule(self.stretches, self.start)
+        controls = "\n".join(f"v{name} {name} 0 {pwl(points[name])}" for name in CONTROLS)
+        frame = FRAME.format(rise=SUPPLY_RISE, vin=self.vin, vref=VREF, cload=LOAD_CAPACITANCE,
+                             controls=controls, taper=LOAD_TAPER, swing=SERVO_SWING,
+                             stiffness=STIFFNESS, tracking=TRACKING, hold=HOLD_CAPACITANCE,
                              servo=SERVO_GAIN)
-        return "\n".join([title, *library, f".temp {temperature:g}", cell, frame.rstrip(),
-                          ".control", "set num_threads=1", f"save all {MASTER}",
-                          *self.lines, ".endc", ".end", ""])
+        vectors = " ".join(self.vectors)
+        # integrate with Gear's method, because under the trapezoidal rule the current into
+        # a pinned node flipped sign at every time step for as long as the pin held
+        self.body = "\n".join([
+            self.title, *library_lines(self.process, self.resistors, library),
+            ".options method=gear", f".temp {self.temperature:g}", cell, frame.rstrip(),
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            f"save {vectors}",
+            f"tran {self.print_step:g} {self.stop:.12g} 0 {self.print_step:g} uic",
+            f"wrdata waves.data {vectors}", ".endc", ".end", ""])
+        return self
 
 
-def pass_current(deck, name):
-    deck.figure(name, "-i(vin) - i(vsupply)")
-
-
-def corner_deck(corner, vin, cell, library=None, loads=LOADS, step=True):
-    """Closed loop at each load, gm_ea, the DR14 sink, and the adaptive-bias step."""
-    deck = Deck(f"{corner.name}_{supply_name(vin)}")
-    for k, load in enumerate(loads):
-        tag = f"l{k}"
-        deck.analysis("op", CLOSED, load)
-        deck.figure(f"{tag}_offset", f"v(vout) - {VREF}")
-        deck.figure(f"{tag}_gate", "v(gate)")
-        deck.figure(f"{tag}_supply", "i(vsupply)")
-        deck.figure(f"{tag}_master", MASTER)
-        deck.figure(f"{tag}_tail", TAIL)
-        deck.figure(f"{tag}_booster", BOOSTER)
-        deck.figure(f"{tag}_gm_input", INPUT_GM)
-        pass_current(deck, f"{tag}_pass")
-        deck.lines.append(f'set {tag}_level = "$&v(gate)"')
-        # the ac run solves this operating point again, so the op shows the point it
-        # linearises about, which must be the closed loop's
-        deck.analysis("op", GM, load)
-        deck.figure(f"{tag}_gm_gate", "v(gate)")
-        deck.figure(f"{tag}_gm_offset", f"v(vout) - {VREF}")
-        deck.analysis(f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}", GM, load)
-        deck.figure(f"{tag}_gm_ea", "real(i(vgate_ac)) / real(v(sense))")
-        deck.analysis("op", dict(drive=round(VREF + SINK_SENSE_OFFSET, 6),
-                                 gate_hold=f"${tag}_level"), load)
-        deck.figure(f"{tag}_sink", "-i(vgate_hold)")
-        deck.figure(f"{tag}_sink_gate", "v(gate)")
-    if step:
-        deck.analysis(f"tran {STEP_PRINT:g} {STEP_END:g} 0 {STEP_PRINT:g}", CLOSED)
-        deck.lines.append(f"wrdata step.data {MASTER}")
-        deck.waves.append("step.data")
+def corner_deck(corner, vin, cell, library=None, loads=LOADS):
+    """Closed loop at each load rising, then gm_ea and the DR14 sink at each load falling."""
+    stretches = [Stretch("l0_loop", POWER_UP, read=True)]
+    for k, load in enumerate(loads[1:], 1):
+        step = load == STEP_LOAD
+        stretches.append(Stretch(f"l{k}_loop", SETTLE + (STEP_WINDOW if step else 0),
+                                 dict(load=load), STEP_RAMP if step else LOAD_RAMP, read=True))
+    for k in reversed(range(len(loads))):
+        if k < len(loads) - 1:
+            stretches.append(Stretch(f"l{k}_return", RETURN_SETTLE,
+                                     dict(load=loads[k], tie=1, drive=0.0, gate_freeze=0),
+                                     LOAD_RAMP, read=True))
+        stretches.append(Stretch(f"l{k}_freeze", PERTURBATION, dict(gate_freeze=1), read=True))
+        for j, step in enumerate(GM_STEPS, 1):
+            stretches.append(Stretch(f"l{k}_gm{j}", PERTURBATION, dict(drive=step), read=True))
+        stretches.append(Stretch(f"l{k}_sink", SINK_SETTLE,
+                                 dict(tie=0, drive=round(VREF + SINK_SENSE_OFFSET, 6)),
+                                 PIN_RAMP, read=True))
     title = (f"* amplifier benches, {corner.name} ({corner.process}, "
              f"{corner.temperature:g} C), VIN {vin:g} V")
-    deck.body = deck.text(title, library_lines(corner.process, library=library),
-                          corner.temperature, cell, vin)
-    return deck
+    deck = Deck(f"{corner.name}_{supply_name(vin)}", title, corner.process,
+                corner.temperature, vin, stretches,
+                (VOUT, GATE, SENSE, SUPPLY, INPUT, GATE_CURRENT, MASTER, TAIL, BOOSTER,
+                 INPUT_GM),
+                STEP_PRINT, start=dict(load=loads[0]), waves=(MASTER,))
+    return deck.build(cell, library)
 
 
 def gain_deck(corner, vin, cell, levels=GAIN_LEVELS, library=None):
-    """Gate held at each level by the servo on SENSE, VOUT on the string alone."""
-    deck = Deck(f"gain_{corner.name}_{supply_name(vin)}")
+    """GATE pinned at each level and nulled by the servo on SENSE, then shifted either way."""
+    stretches = [Stretch("power_up", POWER_UP)]
     for k, level in enumerate(levels):
-        settings = dict(drive=VREF, drive_ac=1, servo=1, level=level)
-        deck.analysis("op", settings)
-        deck.figure(f"g{k:02d}_gate", "v(gate)")
-        deck.figure(f"g{k:02d}_sense", "v(sense)")
-        deck.analysis(f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}", settings)
-        deck.figure(f"g{k:02d}_gain", "mag(v(gate) / v(sense))")
-        deck.figure(f"g{k:02d}_gain_real", "real(v(gate) / v(sense))")
+        tag = f"g{k:02d}"
+        stretches += [Stretch(f"{tag}_rest", PAUSE, dict(servo_on=0, drive=VREF)),
+                      Stretch(f"{tag}_move", 2 * LEVEL_RAMP, dict(gate_level=level), LEVEL_RAMP),
+                      Stretch(tag, GAIN_SETTLE, dict(servo_on=1), read=True),
+                      Stretch(f"{tag}_pause", PAUSE, dict(servo_on=0)),
+                      Stretch(f"{tag}_gm", PERTURBATION, dict(drive=VREF + GAIN_SENSE_STEP),
+                              read=True)]
+        for shift in GAIN_SHIFTS:
+            for sign, side in ((-1, "minus"), (1, "plus")):
+                name = f"{tag}_{side}{shift * 1e3:g}"
+                stretches += [Stretch(f"{name}_rest", PAUSE, dict(servo_on=0, drive=VREF)),
+                              Stretch(f"{name}_move", 10 * SHIFT_RAMP,
+                                      dict(gate_level=round(level + sign * shift, 6)),
+                                      SHIFT_RAMP),
+                              Stretch(name, NULL_SETTLE, dict(servo_on=1), read=True)]
     title = f"* amplifier gain against output level, {corner.name}, VIN {vin:g} V"
-    deck.body = deck.text(title, library_lines(corner.process, library=library),
-                          corner.temperature, cell, vin)
-    return deck
+    deck = Deck(f"gain_{corner.name}_{supply_name(vin)}", title, corner.process,
+                corner.temperature, vin, stretches, (GATE, SENSE, GATE_CURRENT),
+                GAIN_PRINT, start=dict(tie=0, drive=VREF, gate_pin=1, gate_level=levels[0],
+                                  vout_pin=1))
+    return deck.build(cell, library)
 
 
 def dr1_deck(corner, vin, cell, resistors, library=None):
     """Pass current against gate level, the no-load loop and the amplifier's top level."""
-    deck = Deck(f"dr1_{resistors}")
-    deck.analysis("op", CLOSED)
-    deck.figure("loop_vout", "v(vout)")
-    deck.figure("loop_gate", "v(gate)")
-    pass_current(deck, "loop_pass")
+    stretches = [Stretch("loop", POWER_UP, read=True)]
     for k, headroom in enumerate(DR1_HEADROOMS):
-        deck.analysis("op", dict(drive=VREF, gate_hold=round(vin - headroom, 6),
-                                 vout_hold=True))
-        deck.figure(f"p{k:02d}_gate", "v(gate)")
-        pass_current(deck, f"p{k:02d}_pass")
-        deck.figure(f"p{k:02d}_string", "-i(vin) - i(vsupply) - i(vvout_hold)")
-    deck.analysis("op", dict(drive=round(VREF + DR1_SENSE_OFFSET, 6)))
-    deck.figure("top_gate", "v(gate)")
-    deck.figure("top_vout", "v(vout)")
-    deck.lines.append('set top_level = "$&v(gate)"')
-    deck.analysis("op", dict(drive=VREF, gate_hold="$top_level", vout_hold=True))
-    deck.figure("top_held_gate", "v(gate)")
-    pass_current(deck, "top_pass")
-    deck.figure("top_string", "-i(vin) - i(vsupply) - i(vvout_hold)")
+        stretches.append(Stretch(f"p{k:02d}", DR1_SETTLE,
+                                 dict(tie=0, drive=VREF, gate_pin=1,
+                                      gate_level=round(vin - headroom, 6), vout_pin=1),
+                                 PIN_RAMP, read=True))
+    stretches += [Stretch("top", TOP_SETTLE,
+                          dict(gate_pin=0, vout_pin=0, drive=round(VREF + DR1_SENSE_OFFSET, 6)),
+                          PIN_RAMP, read=True),
+                  Stretch("top_freeze", FREEZE_SETTLE, dict(gate_freeze=1), PIN_RAMP),
+                  Stretch("top_held", DR1_SETTLE, dict(vout_pin=1), PIN_RAMP, read=True)]
     title = f"* DR1 no-load bench, {corner.name}, VIN {vin:g} V, {resistors} resistors"
-    deck.body = deck.text(title, library_lines(corner.process, resistors, library),
-                          corner.temperature, cell, vin)
-    return deck
+    deck = Deck(f"dr1_{resistors}", title, corner.process, corner.temperature, vin, stretches,
+                (VOUT, GATE, SUPPLY, INPUT, VOUT_CURRENT), DR1_PRINT,
+                start=dict(gate_level=round(vin - DR1_HEADROOMS[0], 6)), resistors=resistors)
+    return deck.build(cell, library)
 
 
 # runs
 
+@dataclass(frozen=True)
+class Reading:
+    """Means over the last window of a stretch and how far they moved from the window before."""
+    values: dict
+    drifts: dict
+
+    def __getitem__(self, name):
+        if name not in self.values:
+            raise BenchError(f"no reading of {name}")
+        return self.values[name]
+
+    def drift(self, name):
+        if name not in self.drifts:
+            raise BenchError(f"no drift of {name}")
+        return self.drifts[name]
+
+    def combined(self, weights):
+        return (sum(w * self[n] for n, w in weights.items()),
+                sum(w * self.drift(n) for n, w in weights.items()))
+
+
 @dataclass
 class Run:
     name: str
-    figures: dict
+    readings: dict
     waves: dict
+    spans: dict
+    points: int
     seconds: float
 
+    def reading(self, stretch):
+        if stretch not in self.readings:
+            raise BenchError(f"deck {self.name} has no reading of stretch {stretch}")
+        return self.readings[stretch]
 
-def parse_figures(text, expected):
-    """The name = value lines of a run, each expected name exactly once and a finite number."""
-    expected = list(expected)
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, value = match.groups()
-        if name not in expected:
-            raise BenchError(f"line {number}: unexpected figure {line.strip()!r}")
-        if name in found:
-            raise BenchError(f"line {number}: figure {name} appears twice")
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise BenchError(f"line {number}: {name} = {value!r} is not a number") from None
-        if not math.isfinite(number_value):
-            raise BenchError(f"line {number}: {name} = {value!r} is not finite")
-        found[name] = number_value
-    missing = [name for name in expected if name not in found]
-    if missing:
-        raise BenchError(f"missing figure{'s' if len(missing) > 1 else ''}: "
-                         + ", ".join(missing[:6]) + (" ..." if len(missing) > 6 else ""))
-    return found
+
+def read_waves(path, vectors, stop):
+    """The time axis and named columns of a wrdata file with one time column and a header."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise BenchError(f"no waveform file {Path(path).name}") from None
+    if not lines:
+        raise BenchError(f"{Path(path).name} is empty")
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise BenchError(f"{Path(path).name} does not start with a time column")
+    columns = {}
+    for name in vectors:
+        count = header.count(name)
+        if count != 1:
+            raise BenchError(f"{Path(path).name} holds {name} {count} times")
+        columns[name] = header.index(name)
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]
+                         if line.strip()])
+    except ValueError as error:
+        raise BenchError(f"{Path(path).name}: {error}") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
+        raise BenchError(f"{Path(path).name} is not a table of {len(header)} columns")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{Path(path).name} holds a value that is not finite")
+    time_axis = data[:, 0]
+    if np.any(np.diff(time_axis) <= 0):
+        raise BenchError(f"time does not increase in {Path(path).name}")
+    if time_axis[-1] < stop * (1 - 1e-9):
+        raise BenchError(f"{Path(path).name} ends at {time_axis[-1]:g} s, before {stop:g} s")
+    return time_axis, {name: data[:, index] for name, index in columns.items()}
+
+
+def window_mean(time_axis, values, start, end):
+    """Time average of a sampled waveform between start and end, linear between samples."""
+    # the span ends are sums of stretch lengths, so the run's last point may fall short by rounding
+    if not time_axis[0] <= start < end <= time_axis[-1] * (1 + 1e-9):
+        raise BenchError(f"window {start:g} to {end:g} s lies outside the run")
+    end = min(end, time_axis[-1])
+    inside = (time_axis > start) & (time_axis < end)
+    t = np.concatenate(([start], time_axis[inside], [end]))
+    y = np.interp(t, time_axis, values)
+    return float(np.trapezoid(y, t) / (end - start))
+
+
+def reading(time_axis, columns, end, window=WINDOW):
+    values, drifts = {}, {}
+    for name, y in columns.items():
+        last = window_mean(time_axis, y, end - window, end)
+        values[name] = last
+        drifts[name] = last - window_mean(time_axis, y, end - 2 * window, end - window)
+    return Reading(values, drifts)
 
 
 def errors_in(text):
     return [line.strip() for line in text.splitlines()
             if re.match(r"\s*error\b", line, re.I) or "timestep too small" in line.lower()]
-
-
-def read_wave(path):
-    """Time and value columns of a one-vector wrdata file."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read {path.name}: {error}") from None
-    if data.shape[1] != 2 or data.shape[0] < 2 or not np.all(np.isfinite(data)):
-        raise BenchError(f"{path.name} is not a finite two-column table")
-    return data[:, 0], data[:, 1]
 
 
 def run_deck(deck, timeout=TIMEOUT):
@@ -434,9 +557,12 @@ def run_deck(deck, timeout=TIMEOUT):
         if result.returncode != 0 or problems:
             raise BenchError(f"ngspice failed on deck {deck.name} (exit {result.returncode}): "
                              + (" | ".join(problems[:3]) or "no error line"))
-        figures = parse_figures(result.stdout, deck.expected)
-        waves = {name: read_wave(folder / name) for name in deck.waves}
-    return Run(deck.name, figures, waves, time.monotonic() - started)
+        time_axis, columns = read_waves(folder / "waves.data", deck.vectors, deck.stop)
+    readings = {s.name: reading(time_axis, columns, deck.spans[s.name][1])
+                for s in deck.stretches if s.read}
+    waves = {name: (time_axis, columns[name]) for name in deck.waves}
+    return Run(deck.name, readings, waves, deck.spans, len(time_axis),
+               time.monotonic() - started)
 
 
 def run_all(decks, workers=None, timeout=TIMEOUT):
@@ -447,6 +573,68 @@ def run_all(decks, workers=None, timeout=TIMEOUT):
         for future in concurrent.futures.as_completed(futures):
             runs[futures[future]] = future.result()
     return runs, workers
+
+
+# checks
+
+def check_settled(case, stretch, taken, voltages=(), currents=None):
+    """Refuse a stretch whose voltages or currents still moved between its last two windows.
+
+    currents maps a label to a vector name or to a weighted sum of vectors.
+    """
+    for name in voltages:
+        drift = taken.drift(name)
+        if not abs(drift) <= VOLTAGE_DRIFT:
+            raise BenchError(f"{case}: {name} still moved {drift * 1e6:+.3g} uV over the last "
+                             f"{WINDOW * 1e6:g} us of stretch {stretch}")
+    for label, weights in (currents or {}).items():
+        if isinstance(weights, str):
+            weights = {weights: 1.0}
+        value, drift = taken.combined(weights)
+        if not abs(drift) <= CURRENT_DRIFT * abs(value) + CURRENT_FLOOR:
+            raise BenchError(f"{case}: {label} {value:.6g} still moved {drift:+.3g} over "
+                             f"the last {WINDOW * 1e6:g} us of stretch {stretch}")
+
+
+def check_difference_settled(case, label, difference, drifts):
+    """Refuse a small-signal difference whose ends moved by more than a part in a thousand of it."""
+    moved = sum(abs(d) for d in drifts)
+    if not moved <= DIFFERENCE_DRIFT * abs(difference):
+        raise BenchError(f"{case}: the readings of {label} still moved {moved:.3g} against a "
+                         f"difference of {difference:.3g}")
+
+
+def linearity(first, second):
+    """Relative difference of a figure taken with the larger step against the smaller."""
+    if not (math.isfinite(first) and math.isfinite(second)) or first == 0:
+        raise BenchError(f"a small-signal figure of {first!r} and {second!r} cannot be compared")
+    return second / first - 1
+
+
+def check_linear(case, label, first, second, limit=LINEARITY):
+    difference = linearity(first, second)
+    if not abs(difference) <= limit:
+        raise BenchError(f"{case}: {label} differs by {difference * 100:+.2f}% between its two "
+                         f"step sizes, more than {limit * 100:g}%, so the steps are not small")
+    return difference
+
+
+def check_operating_points(name, load, f):
+    """Refuse a case whose runs did not all sit at the closed loop's operating point."""
+    case = f"{name} at {load * 1e3:g} mA"
+    if not 0 < f["pass"] < load + 1e-3:
+        raise BenchError(f"{case}: pass current {f['pass']:g} A is not physical")
+    if not VREF + f["offset"] >= LOAD_TAPER:
+        raise BenchError(f"{case}: VOUT {VREF + f['offset']:g} V lies below the "
+                         f"{LOAD_TAPER:g} V where the load tapers, so the load was not drawn")
+    if not (abs(f["freeze_gate"] - f["gate"]) <= LEVEL_TOLERANCE
+            and abs(f["freeze_offset"] - f["offset"]) <= LEVEL_TOLERANCE):
+        raise BenchError(f"{case}: GATE was frozen at {f['freeze_gate']:g} V with VOUT "
+                         f"{VREF + f['freeze_offset']:g} V, not at the closed loop's "
+                         f"{f['gate']:g} V and {VREF + f['offset']:g} V")
+    if not abs(f["sink_gate"] - f["gate"]) <= LEVEL_TOLERANCE:
+        raise BenchError(f"{case}: the sink run held GATE at {f['sink_gate']:g} V, "
+                         f"not at {f['gate']:g} V")
 
 
 # measurements
@@ -493,6 +681,30 @@ def gain_floor(levels, gains, window_db=GAIN_WINDOW_DB):
     while floor > 0 and pairs[floor - 1][1] >= limit:
         floor -= 1
     return pairs[floor][0]
+
+
+def transconductance(base, stepped):
+    """Change of the GATE meter current over the change of SENSE between two readings."""
+    step = stepped[SENSE] - base[SENSE]
+    current = stepped[GATE_CURRENT] - base[GATE_CURRENT]
+    if not (math.isfinite(step) and math.isfinite(current)) or step == 0:
+        raise BenchError(f"a SENSE step of {step!r} V with a current change of {current!r} A "
+                         "gives no gm")
+    return current / step
+
+
+def released_gate_error(current, gm, gain):
+    """How far GATE would move from its pinned level if released, from the current into it.
+
+    The output conductance is gm / gain, so a residual current I moves GATE by I gain / gm.
+    Shifts that did not move SENSE give an infinite gain, and such a level cannot be held.
+    """
+    if not (math.isfinite(gm) and gm != 0 and math.isfinite(current)) or math.isnan(gain):
+        raise BenchError(f"gm {gm!r} S, gain {gain!r} and current {current!r} A give no "
+                         "gate error")
+    if math.isinf(gain):
+        return math.inf
+    return current * abs(gain) / abs(gm)
 
 
 def sink_ratio(sink, standing, floor=STANDING_FLOOR):
@@ -551,18 +763,35 @@ def decks(cell, corners, library=None):
     return found
 
 
-def check_operating_points(name, load, f):
-    """Refuse a case whose runs did not all sit at the closed loop's operating point."""
-    case = f"{name} at {load * 1e3:g} mA"
-    if not 0 < f["pass"] < load + 1e-3:
-        raise BenchError(f"{case}: pass current {f['pass']:g} A is not physical")
-    if abs(f["gm_gate"] - f["gate"]) > LEVEL_TOLERANCE or \
-            abs(f["gm_offset"] - f["offset"]) > LEVEL_TOLERANCE:
-        raise BenchError(f"{case}: the ac run's operating point (V_G {f['gm_gate']:g} V) "
-                         f"is not the closed loop's (V_G {f['gate']:g} V)")
-    if abs(f["sink_gate"] - f["gate"]) > LEVEL_TOLERANCE:
-        raise BenchError(f"{case}: the sink run held GATE at {f['sink_gate']:g} V, "
-                         f"not at {f['gate']:g} V")
+def load_case(run, k, load):
+    """The closed-loop, gm_ea and sink figures of one load of a corner run, checked."""
+    case = f"{run.name} at {load * 1e3:g} mA"
+    loop = run.reading(f"l{k}_loop")
+    check_settled(case, f"l{k}_loop", loop, (VOUT, GATE),
+                  {"supply current": SUPPLY, "pass current": PASS, "master current": MASTER,
+                   "tail current": TAIL, "booster current": BOOSTER, "gm_input": INPUT_GM})
+    if f"l{k}_return" in run.readings:
+        returned = run.reading(f"l{k}_return")
+        check_settled(case, f"l{k}_return", returned, (VOUT, GATE))
+    frozen = run.reading(f"l{k}_freeze")
+    gms = []
+    for j in range(1, len(GM_STEPS) + 1):
+        stepped = run.reading(f"l{k}_gm{j}")
+        check_difference_settled(case, f"gm_ea at step {j}",
+                                 stepped[GATE_CURRENT] - frozen[GATE_CURRENT],
+                                 (stepped.drift(GATE_CURRENT), frozen.drift(GATE_CURRENT)))
+        gms.append(transconductance(frozen, stepped))
+    gm_linearity = check_linear(case, "gm_ea", *gms)
+    sink = run.reading(f"l{k}_sink")
+    check_settled(case, f"l{k}_sink", sink, (GATE,), {"sink current": GATE_CURRENT})
+    f = {"offset": loop[VOUT] - VREF, "gate": loop[GATE], "supply": loop[SUPPLY],
+         "master": loop[MASTER], "tail": loop[TAIL], "booster": loop[BOOSTER],
+         "gm_input": loop[INPUT_GM], "pass": loop.combined(PASS)[0],
+         "freeze_gate": frozen[GATE], "freeze_offset": frozen[VOUT] - VREF,
+         "gm_ea": gms[0], "gm_linearity": gm_linearity, "sink": -sink[GATE_CURRENT],
+         "sink_gate": sink[GATE]}
+    check_operating_points(run.name, load, f)
+    return f
 
 
 def closed_loop(results):
@@ -571,9 +800,7 @@ def closed_loop(results):
         for vin in SUPPLIES:
             run = results.runs[f"{corner.name}_{supply_name(vin)}"]
             for k, load in enumerate(LOADS):
-                f = {key[len(f"l{k}_"):]: value for key, value in run.figures.items()
-                     if key.startswith(f"l{k}_")}
-                check_operating_points(run.name, load, f)
+                f = load_case(run, k, load)
                 ratio = sink_ratio(f["sink"], f["booster"])
                 rows.append(dict(corner=corner, vin=vin, load=load, ratio=ratio, **f))
     return rows
@@ -581,65 +808,102 @@ def closed_loop(results):
 
 def settling(results):
     rows = []
-    step_load = LOADS.index(STEP_LOAD)
+    step = LOADS.index(STEP_LOAD)
     for corner in results.corners:
         for vin in SUPPLIES:
             run = results.runs[f"{corner.name}_{supply_name(vin)}"]
-            t, master = run.waves["step.data"]
-            if t[-1] < STEP_END * (1 - 1e-6):
-                raise BenchError(f"the step of {run.name} ends at {t[-1]:g} s")
-            final = run.figures[f"l{step_load}_master"]
-            rest = run.figures["l0_master"]
-            if abs(master[0] - rest) > 0.01 * rest:
+            t, master = run.waves[MASTER]
+            start = run.spans[f"l{step}_loop"][0]
+            end = start + STEP_WINDOW
+            if t[-1] < end:
+                raise BenchError(f"the run of {run.name} ends at {t[-1]:g} s, before the "
+                                 f"step window closes at {end:g} s")
+            inside = (t > start) & (t < end)
+            window = np.concatenate(([start], t[inside], [end]))
+            wave = np.interp(window, t, master)
+            final = run.reading(f"l{step}_loop")[MASTER]
+            rest = run.reading(f"l{step - 1}_loop")[MASTER]
+            if not abs(wave[0] - rest) <= 0.01 * rest:
                 raise BenchError(f"the step of {run.name} starts with a master current of "
-                                 f"{master[0]:g} A, not the closed loop's {rest:g} A")
-            rows.append(dict(corner=corner, vin=vin, rest=rest,
-                             final=final, end=master[-1],
-                             settle=settle_time(t, master, STEP_START, final)))
+                                 f"{wave[0]:g} A, not the closed loop's {rest:g} A")
+            rows.append(dict(corner=corner, vin=vin, rest=rest, final=final, end=wave[-1],
+                             settle=settle_time(window, wave, start, final)))
     return rows
+
+
+def gain_level(run, k, level):
+    """The pinned gate, the nulling SENSE, gm_ea and the gain at one level, checked."""
+    tag = f"g{k:02d}"
+    case = f"{run.name} at {level:g} V"
+    main, stepped = run.reading(tag), run.reading(f"{tag}_gm")
+    if not abs(main[GATE] - level) <= LEVEL_TOLERANCE:
+        raise BenchError(f"{case}: GATE sat at {main[GATE]:g} V, not at its pinned level")
+    gm = transconductance(main, stepped)
+    gains, drifts = [], []
+    for shift in GAIN_SHIFTS:
+        low = run.reading(f"{tag}_minus{shift * 1e3:g}")
+        high = run.reading(f"{tag}_plus{shift * 1e3:g}")
+        difference = high[SENSE] - low[SENSE]
+        gains.append(2 * shift / difference if difference else math.inf)
+        drifts.append((difference, (low.drift(SENSE), high.drift(SENSE))))
+    error = released_gate_error(main[GATE_CURRENT], gm, gains[0])
+    row = dict(level=level, gate=main[GATE], sense=main[SENSE], gm=gm, gain=gains[0],
+               gain_linearity=None, error=error, held=abs(error) <= LEVEL_TOLERANCE)
+    if row["held"]:
+        check_settled(case, tag, main, (SENSE,))
+        if not (gm > 0 and gains[0] > 0):
+            raise BenchError(f"{case}: gm_ea {gm:g} S and gain {gains[0]:g}, so SENSE does "
+                             "not drive GATE the right way")
+        for shift, (difference, ends) in zip(GAIN_SHIFTS, drifts):
+            check_difference_settled(case, f"the {shift * 1e3:g} mV shifts", difference, ends)
+        row["gain_linearity"] = check_linear(case, "the gain", *gains)
+    return row
 
 
 def gain_sweep(results):
     corner = corner_by_name(GAIN_CORNER, results.corners)
     run = results.runs[f"gain_{corner.name}_{supply_name(GAIN_SUPPLY)}"]
-    rows = []
-    for k, level in enumerate(GAIN_LEVELS):
-        gate = run.figures[f"g{k:02d}_gate"]
-        rows.append(dict(level=level, gate=gate, sense=run.figures[f"g{k:02d}_sense"],
-                         gain=run.figures[f"g{k:02d}_gain"],
-                         real=run.figures[f"g{k:02d}_gain_real"],
-                         held=abs(gate - level) <= LEVEL_TOLERANCE))
-    for row in rows:
-        if row["held"] and not row["real"] > 0:
-            raise BenchError(f"the gain at {row['level']:g} V has a real part of "
-                             f"{row['real']:g}, so SENSE does not drive GATE the right way")
+    rows = [gain_level(run, k, level) for k, level in enumerate(GAIN_LEVELS)]
     held = [row for row in rows if row["held"]]
     if not held:
         raise BenchError("the servo held the gate at no level")
     floor = gain_floor([r["level"] for r in held], [r["gain"] for r in held])
     peak = max(held, key=lambda r: r["gain"])
     loop = results.runs[f"{corner.name}_{supply_name(GAIN_SUPPLY)}"]
-    heavy_gate = loop.figures[f"l{LOADS.index(10e-3)}_gate"]
+    heavy_gate = loop.reading(f"l{LOADS.index(10e-3)}_loop")[GATE]
     return dict(corner=corner, rows=rows, floor=floor, peak=peak, heavy_gate=heavy_gate)
 
 
 def dr1(results):
     out = {}
     for resistors in ("typical", "high"):
-        f = results.runs[f"dr1_{resistors}"].figures
+        run = results.runs[f"dr1_{resistors}"]
+        case = run.name
+        loop = run.reading("loop")
+        check_settled(case, "loop", loop, (VOUT, GATE), {"pass current": PASS})
+        table = []
         for k, headroom in enumerate(DR1_HEADROOMS):
-            if abs(f[f"p{k:02d}_gate"] - (DR1_SUPPLY - headroom)) > LEVEL_TOLERANCE:
-                raise BenchError(f"dr1_{resistors}: GATE sat at {f[f'p{k:02d}_gate']:g} V, "
+            point = run.reading(f"p{k:02d}")
+            if not abs(point[GATE] - (DR1_SUPPLY - headroom)) <= LEVEL_TOLERANCE:
+                raise BenchError(f"{case}: GATE sat at {point[GATE]:g} V, "
                                  f"not at VIN - {headroom:g} V")
-        if abs(f["top_held_gate"] - f["top_gate"]) > LEVEL_TOLERANCE:
-            raise BenchError(f"dr1_{resistors}: GATE was held at {f['top_held_gate']:g} V, "
-                             f"not at the highest level {f['top_gate']:g} V")
-        table = [dict(headroom=h, gate=f[f"p{k:02d}_gate"], current=f[f"p{k:02d}_pass"],
-                      string=f[f"p{k:02d}_string"]) for k, h in enumerate(DR1_HEADROOMS)]
-        out[resistors] = dict(table=table, loop_vout=f["loop_vout"], loop_gate=f["loop_gate"],
-                              loop_pass=f["loop_pass"], top_gate=f["top_gate"],
-                              top_vout=f["top_vout"],
-                              top_pass=f["top_pass"], top_string=f["top_string"])
+            check_settled(case, f"p{k:02d}", point, (),
+                          {"pass current": PASS, "string current": STRING})
+            table.append(dict(headroom=headroom, gate=point[GATE],
+                              current=point.combined(PASS)[0],
+                              string=point.combined(STRING)[0]))
+        top, held = run.reading("top"), run.reading("top_held")
+        check_settled(case, "top", top, (VOUT, GATE))
+        check_settled(case, "top_held", held, (),
+                      {"pass current": PASS, "string current": STRING})
+        if not abs(held[GATE] - top[GATE]) <= LEVEL_TOLERANCE:
+            raise BenchError(f"{case}: GATE was held at {held[GATE]:g} V, "
+                             f"not at the highest level {top[GATE]:g} V")
+        out[resistors] = dict(table=table, loop_vout=loop[VOUT], loop_gate=loop[GATE],
+                              loop_pass=loop.combined(PASS)[0], top_gate=top[GATE],
+                              top_vout=top[VOUT], top_held_gate=held[GATE],
+                              top_pass=held.combined(PASS)[0],
+                              top_string=held.combined(STRING)[0])
     high = out["high"]
     high["limit"] = DR1_FRACTION * high["top_string"]
     out["holds"] = high["top_pass"] <= high["limit"]
@@ -659,6 +923,10 @@ def _load(load):
 
 def _time(value):
     return "not settled" if math.isinf(value) else f"{value * 1e6:.3f}"
+
+
+def _percent(value):
+    return "" if value is None else f"{value * 100:+.3f}"
 
 
 def _table(header, rows):
@@ -681,9 +949,14 @@ def summary(results):
     settle_case, settle = longest({_case(r): r["settle"] for r in steps})
     ratio_case, ratio = smallest({_case(r) + f", {_load(r['load'])} mA": r["ratio"]
                                   for r in loop})
+    gm_linearity = largest_magnitude({_case(r) + f", {_load(r['load'])} mA": r["gm_linearity"]
+                                      for r in loop})
+    gain_linearity = largest_magnitude({f"{r['level']:.2f} V": r["gain_linearity"]
+                                        for r in gain["rows"] if r["held"]})
     return dict(loop=loop, steps=steps, gain=gain, dr1=no_load,
                 offset=(offset_case, offset), settle=(settle_case, settle),
-                ratio=(ratio_case, ratio),
+                ratio=(ratio_case, ratio), gm_linearity=gm_linearity,
+                gain_linearity=gain_linearity,
                 gm=(min(r["gm_ea"] for r in loop), max(r["gm_ea"] for r in loop)),
                 supply=(min(r["supply"] for r in loop), max(r["supply"] for r in loop)),
                 master={load: (min(r["master"] for r in loop if r["load"] == load),
@@ -698,9 +971,13 @@ def document(results, figures):
     settle_case, settle = figures["settle"]
     ratio_case, ratio = figures["ratio"]
     offset_case, offset = figures["offset"]
+    gm_case, gm_linearity = figures["gm_linearity"]
+    level_case, gain_linearity = figures["gain_linearity"]
     high = no_load["high"]
     gain_corner = gain["corner"]
     dr1_corner = corner_by_name(DR1_CORNER, results.corners)
+    steps_mv = " and ".join(f"{s * 1e3:g}" for s in GM_STEPS)
+    shifts_mv = " and ".join(f"{s * 1e3:g}" for s in GAIN_SHIFTS)
     out = [
         "# Error amplifier benches",
         "",
@@ -715,29 +992,54 @@ def document(results, figures):
         "line stays as generated. The deck joins AVIN to VIN through the 0 V source "
         "`vsupply`, so the amplifier's supply current is the current of that source and "
         "includes the bias, the adaptive branch and the booster. The pass current is the "
-        "VIN current less the amplifier's. VIN and VREF are ideal sources and VREF is "
-        f"{VREF:g} V. {LOAD_CAPACITANCE * 1e12:g} pF sits on VOUT in every bench, which "
-        "changes no DC figure.",
+        "VIN current less the amplifier's. VREF is an ideal 1.2 V source and "
+        f"{LOAD_CAPACITANCE * 1e12:g} pF sits on VOUT in every bench.",
         "",
-        "SENSE is driven by four sources in series, and `alter` commands switch between "
-        "the benches inside one deck. A unit-gain copy of VOUT closes the loop. A second "
-        "copy through a 1 kΩ and 1 MF low-pass closes it at DC only, so an ac source on "
-        "SENSE sees the closed-loop operating point with the loop open. A fixed drive "
-        "sets SENSE alone, and a servo adds "
-        f"{SERVO_SWING:g} V tanh({SERVO_GAIN:g} (level - V_G,dc) / {SERVO_SWING:g} V) "
-        "to VREF, where V_G,dc is the gate through the same kind of low-pass. GATE is "
-        "held at ac by 1 F through the 0 V source `vgate_ac`, or at DC by a source through "
-        "1 mΩ, and VOUT can be held at VREF the same way. A switched-off element is "
-        "1 aF or 1 PΩ. The low-passes are driven by unit-gain copies because a node tied "
-        "through 1 TΩ alone let one operating point converge with VOUT at 2.8 V.",
+        "SENSE is a behavioural source of value tie × VOUT + drive + "
+        f"{SERVO_SWING:g} V tanh(servo / {SERVO_SWING:g} V), where tie and drive are "
+        "piecewise-linear controls and servo is the voltage on a "
+        f"{HOLD_CAPACITANCE * 1e9:g} nF capacitor. The 0 V "
+        "meter `vgate_meter` leads from GATE to two behavioural conductances of "
+        f"{STIFFNESS:g} S. One freezes GATE at a sample that tracks it with a "
+        f"{HOLD_CAPACITANCE / TRACKING * 1e9:g} ns time constant until the freeze, and the "
+        "other pins GATE to a set level. The meter "
+        "current is then the current the amplifier drives into GATE. VOUT can be pinned "
+        "to VREF the same way through the meter `vvout_meter`. When the servo is on, "
+        f"{SERVO_GAIN:g} times the GATE meter current discharges its capacitor, so with "
+        "GATE pinned the servo finds the SENSE at which the amplifier drives no current "
+        "into GATE. The load is a behavioural current that tapers to zero as VOUT falls "
+        f"below {LOAD_TAPER:g} V.",
         "",
-        "Every analysis is preceded by `destroy all`, so a failed analysis leaves no "
-        "vector behind to be read as a new figure. Before each ac run an op in the same "
-        "setting gives the operating point that the ac run linearises about, and the "
-        f"command refuses a case where its gate or VOUT differs from the closed loop's by "
-        f"more than {LEVEL_TOLERANCE * 1e3:g} mV. It also refuses a pass current outside 0 "
-        "to the load plus 1 mA, a held gate off its level, and a load step that does not "
-        "start at the closed loop's master current.",
+        "## Stretches and readings",
+        "",
+        "Every deck runs one transient from zero with `uic`. VIN rises from 0 in "
+        f"{SUPPLY_RISE * 1e6:g} us and the loop settles for {POWER_UP * 1e6:g} us, and "
+        "the controls then step the load, SENSE, the pins and the servo through a "
+        "sequence of stretches. Each figure is the time average over the last "
+        f"{WINDOW * 1e6:g} us of a stretch. The command refuses a figure that moved "
+        f"between the last two {WINDOW * 1e6:g} us windows of its stretch by more than "
+        f"{VOLTAGE_DRIFT * 1e6:g} uV for a voltage, or by more than "
+        f"{CURRENT_DRIFT * 1e6:g} ppm plus {CURRENT_FLOOR * 1e15:g} fA for a current or gm. "
+        "It refuses a small-signal difference whose two readings together moved by more "
+        f"than {DIFFERENCE_DRIFT * 1e3:g} part in a thousand of it. Each small-signal "
+        "figure is taken with steps of two sizes, and the command refuses one that "
+        f"differs between them by more than {LINEARITY * 100:g}%, since the steps would "
+        "then not be small.",
+        "",
+        "No bench solves an operating point. The model of the res_xhigh_po string from "
+        "VOUT to VSS has a voltage coefficient that turns its resistance negative some "
+        "140 V across its body, so the regulator has a second DC solution with VOUT near "
+        "-17 V and a pass current near 0.6 A, and ngspice's `op` settles on it at some "
+        "loads and corners. The transient starts from zero and follows the circuit to "
+        "the physical solution. The command refuses a pass current outside 0 to the "
+        f"load plus 1 mA, a closed-loop VOUT below the {LOAD_TAPER:g} V where the load "
+        "tapers, a frozen or pinned gate off its level by more than "
+        f"{LEVEL_TOLERANCE * 1e3:g} mV, and a load step that does not start at the closed "
+        "loop's master current.",
+        "",
+        "Every deck integrates with Gear's method, because under the trapezoidal rule the "
+        "current into a pinned node flipped sign at every time step for as long as the "
+        "pin held.",
         "",
         "## Model library",
         "",
@@ -747,10 +1049,11 @@ def document(results, figures):
         "those of the section, and they load in about 0.4 s where a `.lib` card of that "
         "file takes about 4 s. The res-high decks include "
         + ", ".join(f"`{new}` in place of `{old}`" for old, new in RES_HIGH_SWAPS)
-        + ". The capacitor parameters stay nominal, since those decks are DC only. The "
-        "continuous parameter file has to be swapped because it sets the sheet "
+        + ". The continuous parameter file has to be swapped because it sets the sheet "
         "resistance of res_xhigh_po, `sw_sky130_fd_pr__res_xhigh_po_rs` (2000 Ω nominal, "
         "2300 Ω high), while the rescap files carry only the legacy resistor parameters. "
+        "The continuous capacitor parameters stay nominal, which moves no settled "
+        "figure. "
         f"The string current at VOUT {VREF:g} V falls from "
         f"{no_load['typical']['top_string'] * 1e6:.3f} to {high['top_string'] * 1e6:.3f} uA "
         f"with res high, a resistance {(no_load['string_ratio'] - 1) * 100:.1f}% higher.",
@@ -764,6 +1067,9 @@ def document(results, figures):
              offset_case, "", ""],
             ["gm_ea", f"{figures['gm'][0] * 1e6:.2f} to {figures['gm'][1] * 1e6:.2f} uS",
              "all", "", ""],
+            [f"largest gm_ea difference between the {steps_mv} mV steps",
+             f"{gm_linearity * 100:+.3f}%", gm_case, f"within {LINEARITY * 100:g}%",
+             "meets"],
             ["amplifier supply current",
              f"{figures['supply'][0] * 1e6:.2f} to {figures['supply'][1] * 1e6:.2f} uA",
              "all", "", ""],
@@ -777,6 +1083,11 @@ def document(results, figures):
              f"at least {SINK_RATIO:g}", "meets" if meets_sink_rule(ratio) else "misses"],
             ["gain floor", f"{gain['floor']:.2f} V",
              f"{gain_corner.name} at {GAIN_SUPPLY:g} V", "", ""],
+            ["peak gain", f"{gain['peak']['gain']:.1f} V/V at {gain['peak']['level']:.2f} V",
+             f"{gain_corner.name} at {GAIN_SUPPLY:g} V", "", ""],
+            [f"largest gain difference between the {shifts_mv} mV shifts",
+             f"{gain_linearity * 100:+.3f}%", f"{gain_corner.name} at {level_case}",
+             f"within {LINEARITY * 100:g}%", "meets"],
             ["full-width gate at 10 mA above the floor", f"{full_margin * 1e3:+.0f} mV",
              f"{gain_corner.name} at {GAIN_SUPPLY:g} V",
              f"at least {FULL_WIDTH_MARGIN * 1e3:g} mV (DR8)",
@@ -793,40 +1104,55 @@ def document(results, figures):
         "",
         "## Closed loop",
         "",
-        "SENSE is tied to VOUT and a DC load is drawn from VOUT. The offset is "
+        "SENSE is tied to VOUT and the load rises through "
+        + ", ".join(f"{_load(load)}" for load in LOADS[:-1]) + f" and {_load(LOADS[-1])} mA. "
+        f"The {_load(LOADS[0])} mA stretch is the power-up, the "
+        f"{_load(STEP_LOAD)} mA stretch lasts {(SETTLE + STEP_WINDOW) * 1e6:g} us and the "
+        f"others {SETTLE * 1e6:g} us. The load ramps in {LOAD_RAMP * 1e6:g} us, except "
+        "for the step described under the adaptive bias response. The offset is "
         "VOUT - VREF. The master current is the drain current of bias_master, which "
         "carries the floor current and the adaptive branch, and the tail current is that "
-        "of tail. gm_ea is the current from the amplifier into GATE per volt on SENSE at "
-        f"{GAIN_FREQUENCY:g} Hz, with GATE held at ac and SENSE tied to VOUT at DC only. "
-        "gm_input is the BSIM4 gm of input_sense at the same operating point. With the "
-        "pair balanced and the mirror folding the sense side onto GATE, gm_ea should come "
-        "out just below gm_input.",
+        "of tail. gm_input is the BSIM4 gm of input_sense.",
+        "",
+        "GATE is then frozen at each load in turn, from the highest down. Before each "
+        f"lower load the loop is closed again and settles for {RETURN_SETTLE * 1e6:g} us. "
+        f"With GATE frozen, SENSE, still tied to VOUT, is raised by {steps_mv} mV for "
+        f"{PERTURBATION * 1e6:g} us each. gm_ea is the change in the GATE meter current "
+        f"over the change in SENSE for the {GM_STEPS[0] * 1e3:g} mV step, and the table "
+        f"gives how much the {GM_STEPS[1] * 1e3:g} mV step differs from it. The command "
+        "refuses a case whose frozen GATE or VOUT differs from the rising stretch's by "
+        f"more than {LEVEL_TOLERANCE * 1e3:g} mV, so gm_ea belongs to the closed loop's "
+        "operating point. With the pair balanced and the mirror folding the sense side "
+        "onto GATE, gm_ea should come out just below gm_input.",
         "",
         _made("the decks named after each corner and VIN"),
         "",
         _table(["corner", "VIN (V)", "load (mA)", "VOUT - VREF (mV)", "V_G (V)",
-                "supply (uA)", "master (uA)", "tail (uA)", "gm_ea (uS)", "gm_input (uS)"],
+                "supply (uA)", "master (uA)", "tail (uA)", "gm_ea (uS)",
+                f"{GM_STEPS[1] * 1e3:g} mV step (%)", "gm_input (uS)"],
                [[r["corner"].name, f"{r['vin']:g}", _load(r["load"]),
                  f"{r['offset'] * 1e3:+.3f}", f"{r['gate']:.4f}", f"{r['supply'] * 1e6:.3f}",
                  f"{r['master'] * 1e6:.3f}", f"{r['tail'] * 1e6:.3f}",
-                 f"{r['gm_ea'] * 1e6:.2f}", f"{r['gm_input'] * 1e6:.2f}"]
+                 f"{r['gm_ea'] * 1e6:.2f}", _percent(r["gm_linearity"]),
+                 f"{r['gm_input'] * 1e6:.2f}"]
                 for r in figures["loop"]]),
         "",
         "## Adaptive bias response",
         "",
         f"The loop is closed with {LOAD_CAPACITANCE * 1e12:g} pF on VOUT, and the load "
-        f"rises from 0 to {STEP_LOAD * 1e3:g} mA in {STEP_RAMP * 1e9:g} ns from "
-        f"{STEP_START * 1e6:g} us. The settle time runs from the start of the ramp until "
-        f"the master current stays within {SETTLE_BAND * 100:g}% of its DC value at "
-        f"{STEP_LOAD * 1e3:g} mA from the same deck. The run ends "
-        f"{(STEP_END - STEP_START) * 1e6:g} us after the step, and a current still outside "
-        "the band there is reported as not settled and counts as infinite. Design-review "
-        f"finding DR11 asks for about {SETTLE_TARGET * 1e6:g} us.",
+        f"rises from 0 to {STEP_LOAD * 1e3:g} mA in {STEP_RAMP * 1e9:g} ns at the end of "
+        f"the power-up, with a time step of at most {STEP_PRINT * 1e9:g} ns. The settle "
+        "time runs from the start of the ramp until the master current stays within "
+        f"{SETTLE_BAND * 100:g}% of its value at the end of the {_load(STEP_LOAD)} mA "
+        f"stretch. The window ends {STEP_WINDOW * 1e6:g} us after the step, and a current "
+        "still outside the band there is reported as not settled and counts as infinite. "
+        f"Design-review finding DR11 asks for about {SETTLE_TARGET * 1e6:g} us.",
         "",
         _made("the decks named after each corner and VIN"),
         "",
-        _table(["corner", "VIN (V)", "master at 0 mA (uA)", f"master at {STEP_LOAD * 1e3:g} mA (uA)",
-                "at the end of the run (uA)", "settle (us)"],
+        _table(["corner", "VIN (V)", "master at 0 mA (uA)",
+                f"master at {STEP_LOAD * 1e3:g} mA (uA)", "at the end of the window (uA)",
+                "settle (us)"],
                [[r["corner"].name, f"{r['vin']:g}", f"{r['rest'] * 1e6:.3f}",
                  f"{r['final'] * 1e6:.3f}", f"{r['end'] * 1e6:.3f}", _time(r["settle"])]
                 for r in figures["steps"]]),
@@ -834,20 +1160,38 @@ def document(results, figures):
         "## Gain against output level",
         "",
         f"At {gain_corner.name} ({gain_corner.process}, {gain_corner.temperature:g} C) and "
-        f"VIN {GAIN_SUPPLY:g} V the servo holds GATE at each level while VOUT rests on the "
-        "pass device and the string alone. The gain is |v(gate) / v(sense)| at "
-        f"{GAIN_FREQUENCY:g} Hz. A level counts as held when the gate lies within "
-        f"{LEVEL_TOLERANCE * 1e3:g} mV of it, and only held levels enter the floor. The "
-        f"floor is the lowest level reached from the gain peak downwards with the gain "
-        f"within {GAIN_WINDOW_DB:g} dB of the peak.",
+        f"VIN {GAIN_SUPPLY:g} V, GATE is pinned at each level and VOUT at VREF. VOUT "
+        "is no pin of the amplifier and reaches GATE only through capacitance, and the "
+        "kit's transistor models carry no gate current, so pinning it moves no DC figure "
+        "of this bench and keeps the slow settling of VOUT on the string out of the GATE "
+        f"meter. The level moves in {LEVEL_RAMP * 1e6:g} us with the servo off, and the "
+        f"servo then nulls the GATE current for {GAIN_SETTLE * 1e6:g} us. The level is "
+        "then shifted by "
+        + ", ".join(f"{sign}{shift * 1e3:g}" for shift in GAIN_SHIFTS[:-1] for sign in "-+")
+        + f", -{GAIN_SHIFTS[-1] * 1e3:g} and +{GAIN_SHIFTS[-1] * 1e3:g} mV in turn. The "
+        "servo is off while GATE moves, so that the charge of the gate capacitance does "
+        f"not enter it, and then nulls the current again for {NULL_SETTLE * 1e6:g} us. "
+        "The gain is the DC slope 2 × shift / (SENSE at +shift - SENSE at -shift) for the "
+        f"{GAIN_SHIFTS[0] * 1e3:g} mV shift, and the table gives how much the "
+        f"{GAIN_SHIFTS[1] * 1e3:g} mV shift differs from it.",
+        "",
+        "A level counts as held when GATE would move by at most "
+        f"{LEVEL_TOLERANCE * 1e3:g} mV if released. That movement is the residual GATE "
+        "current times gain / gm_ea, where gm_ea comes from a "
+        f"{GAIN_SENSE_STEP * 1e3:g} mV step of SENSE with the servo off. Only held levels "
+        "enter the floor. The floor is the lowest level reached from the gain peak "
+        f"downwards with the gain within {GAIN_WINDOW_DB:g} dB of the peak.",
         "",
         _made(f"the deck gain_{gain_corner.name}_{supply_name(GAIN_SUPPLY)}"),
         "",
         _table(["level (V)", "V_G (V)", "SENSE - VREF (mV)", "gain (V/V)", "gain (dB)",
+                f"{GAIN_SHIFTS[1] * 1e3:g} mV shift (%)", "gm_ea (uS)", "released (mV)",
                 "held"],
-               [[f"{r['level']:.2f}", f"{r['gate']:.4f}", f"{(r['sense'] - VREF) * 1e3:+.3f}",
-                 f"{r['gain']:.1f}", f"{20 * math.log10(r['gain']):.1f}",
-                 "yes" if r["held"] else "no"] for r in gain["rows"]]),
+               [[f"{r['level']:.2f}", f"{r['gate']:.4f}", f"{(r['sense'] - VREF) * 1e3:+.4f}",
+                 f"{r['gain']:.1f}", f"{20 * math.log10(abs(r['gain'])):.1f}",
+                 _percent(r["gain_linearity"]), f"{r['gm'] * 1e6:.2f}",
+                 f"{r['error'] * 1e3:+.2g}", "yes" if r["held"] else "no"]
+                for r in gain["rows"]]),
         "",
         f"The gain peaks at {gain['peak']['gain']:.1f} V/V "
         f"({20 * math.log10(gain['peak']['gain']):.1f} dB) at {gain['peak']['level']:.2f} V, "
@@ -862,9 +1206,10 @@ def document(results, figures):
         "## No-load rule",
         "",
         f"At {dr1_corner.name} ({dr1_corner.process}, {dr1_corner.temperature:g} C) and VIN "
-        f"{DR1_SUPPLY:g} V, GATE and VOUT are held while the pass array's current is "
-        "measured as the VIN current less the amplifier's supply current. The string "
-        "current is the pass current less the current into the VOUT holding source.",
+        f"{DR1_SUPPLY:g} V the loop first settles with no load. GATE and VOUT are then "
+        f"pinned, for {DR1_SETTLE * 1e6:g} us at each gate level, while the pass array's "
+        "current is measured as the VIN current less the amplifier's supply current. The "
+        "string current is the pass current less the current into the VOUT pin.",
         "",
         _made("the decks dr1_typical and dr1_high"),
         "",
@@ -874,10 +1219,11 @@ def document(results, figures):
                  f"{h['current'] * 1e6:.3f}", f"{h['current'] / h['string']:.3f}"]
                 for t, h in zip(no_load["typical"]["table"], high["table"])]),
         "",
-        "The loop is then closed with no load, and the amplifier is driven with SENSE "
-        f"{DR1_SENSE_OFFSET * 1e3:g} mV above VREF and VOUT on the string alone to find its "
-        f"highest output level. The pass current there is taken with GATE held at that "
-        f"level and VOUT at {VREF:g} V. The rule asks for that current to be at most "
+        "The pins are then released, and the amplifier is driven with SENSE "
+        f"{DR1_SENSE_OFFSET * 1e3:g} mV above VREF and VOUT on the string alone for "
+        f"{TOP_SETTLE * 1e6:g} us to find its highest output level. GATE is frozen there "
+        f"and VOUT pinned at {VREF:g} V, and the pass current is read "
+        f"{DR1_SETTLE * 1e6:g} us later. The rule asks for that current to be at most "
         f"{DR1_FRACTION:g} of the string current with res high.",
         "",
         _made("the decks dr1_typical and dr1_high"),
@@ -907,12 +1253,13 @@ def document(results, figures):
         "",
         "## Sink against booster standing current",
         "",
-        "In each closed-loop case the gate level and the drain current of booster_output "
-        "are taken first. GATE is then held at that level, SENSE is driven "
-        f"{-SINK_SENSE_OFFSET * 1e3:g} mV below VREF, and the sink is the current the "
-        "amplifier cell pulls out of GATE, booster_output included. The ratio divides it by "
-        f"the standing current, floored at {STANDING_FLOOR * 1e12:g} pA so that a booster "
-        f"that carries nothing does not divide by zero. DR14 asks for at least {SINK_RATIO:g}.",
+        "In each case the booster_output drain current is read in the rising stretch of "
+        "the closed loop. After the gm_ea steps, with GATE still frozen, SENSE is untied "
+        f"from VOUT and driven {-SINK_SENSE_OFFSET * 1e3:g} mV below VREF for "
+        f"{SINK_SETTLE * 1e6:g} us, and the sink is the current the amplifier cell pulls "
+        "out of GATE, booster_output included. The ratio divides it by the standing "
+        f"current, floored at {STANDING_FLOOR * 1e12:g} pA so that a booster that carries "
+        f"nothing does not divide by zero. DR14 asks for at least {SINK_RATIO:g}.",
         "",
         _made("the decks named after each corner and VIN"),
         "",
@@ -927,13 +1274,14 @@ def document(results, figures):
         "",
         f"The command ran {len(results.runs)} ngspice decks on {results.workers} workers in "
         f"{results.seconds:.1f} s. Each deck ran as `ngspice -b` in its own temporary "
-        "folder, whose `.spiceinit` and whose control block both set one thread. Nothing "
-        "in the benches is random.",
+        "folder, whose `.spiceinit` sets one thread and the kit's HSPICE compatibility "
+        "mode, and whose control block sets one thread again. Nothing in the benches is "
+        "random.",
         "",
         _made("every deck"),
         "",
-        _table(["deck", "figures", "run time (s)"],
-               [[name, len(run.figures), f"{run.seconds:.1f}"]
+        _table(["deck", "stretches read", "time points", "run time (s)"],
+               [[name, len(run.readings), run.points, f"{run.seconds:.1f}"]
                 for name, run in sorted(results.runs.items())]),
         "",
     ]
@@ -947,7 +1295,10 @@ def report(figures, results):
         f"gain floor {gain['floor']:.2f} V, peak {gain['peak']['gain']:.1f} V/V at "
         f"{gain['peak']['level']:.2f} V, gate at 10 mA {gain['heavy_gate']:.4f} V",
         f"largest offset {figures['offset'][1] * 1e3:+.3f} mV at {figures['offset'][0]}",
-        f"gm_ea {figures['gm'][0] * 1e6:.2f} to {figures['gm'][1] * 1e6:.2f} uS",
+        f"gm_ea {figures['gm'][0] * 1e6:.2f} to {figures['gm'][1] * 1e6:.2f} uS, steps differ "
+        f"by at most {figures['gm_linearity'][1] * 100:+.3f}% at {figures['gm_linearity'][0]}",
+        f"gain shifts differ by at most {figures['gain_linearity'][1] * 100:+.3f}% at "
+        f"{figures['gain_linearity'][0]}",
         f"supply {figures['supply'][0] * 1e6:.2f} to {figures['supply'][1] * 1e6:.2f} uA",
     ]
     for load, (low, high) in figures["master"].items():
