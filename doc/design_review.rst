@@ -54,7 +54,7 @@ Findings on the plan
      - The two-node model (``jurycell.sizing.step_model``, compared with a
        transistor-level deck within 4.1%), and rows undershoot and
        undershoot_cload_max on the schematic. They miss at ss_hot, VIN 1.5 V
-       with 206.5 and 200.6 mV and stay pending. Extraction open.
+       with 206.0 and 200.7 mV and stay pending. Extraction open.
    * - DR3
      - pm_light at ff, 125 C, VIN 1.95 V. The pass device gives 1.4 to
        1.8 mS at 0.1 mA instead of the 3 mS assumed, and the p2 expression
@@ -208,7 +208,7 @@ further phase. All three cases held.
        case was about 36 deg.
      - A load-capacitance range is stated in the port table and in the
        datasheet, and the loop and step benches run at both ends of it.
-     - the locked rows for 100 pF: 56.7, 72.2 and 88.6 deg and 200.6 mV at
+     - the locked rows for 100 pF: 56.7, 72.2 and 88.6 deg and 200.7 mV at
        worst on the schematic
 
 The booster result also contradicts the plan's statement in section Load step
@@ -247,8 +247,8 @@ amplifier and booster around the kit's pass device.
        gain (section Booster with a dead zone of the design description), so
        it has no small-signal path and the K C_b rule does not apply. Rows
        pm_no_load and pm_no_load_cload_max on the schematic: 73.1 and
-       56.7 deg at worst. This change of the booster has not had a review of
-       its own and is listed in ``signoff/pending``.
+       56.7 deg at worst. The change was reviewed in its own round (section
+       Review of the booster's dead zone).
    * - DR11
      - A lower fixed gm_ea keeps the no-load margin but settles a 0 to 0.1 mA
        step with 100 pF in 7 to 11 us against 5 us.
@@ -285,3 +285,81 @@ amplifier and booster around the kit's pass device.
        leaves no standing current or pull-up at the gate. Row startup on the
        schematic: 9.96 us at worst, and the sink ratio in the amplifier
        benches.
+
+Review of the booster's dead zone
+---------------------------------
+
+The dead zone replaces the plan's balanced booster, so it had a review round
+of its own. One reviewer with no part in the change read the requirements, the
+plan, this record and the design description, and ran decks of the schematic
+netlist in the kit's compatibility mode, with every operating point taken from
+a power-up transient. The decks are not kept in the project. Five other hunted
+cases held: the booster carries at most 1.9 nA at rest at every corner, VIN and
+load, steps of 5 uA to 2 mA at 100 pF show no limit cycle, a 10 to 0 mA release
+leaves no latch and the detector's source is back within 0.1 mV by 3 us, a
+release followed by a new step is never worse than the single step, and the
+undershoot grows steadily with the step's size.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - status
+   * - B1
+     - A load switching between 0.1 and 10 mA with 100 ns edges at 2 MHz and
+       100 pF, ff, 125 C, VIN 1.95 V. The booster fires on every rise of the
+       load, even with VOUT far above 1.2 V, and pulls some 500 uA from the
+       gate against the amplifier's 6 to 8 uA pull-up, so charge ratchets onto
+       the gate. VOUT averaged 1.853 V (1.246 V with booster_output removed),
+       1.483 V at 1 MHz, and 1.336 V at tt, 1.5 V, 1 MHz.
+     - high
+     - A drive of the gate that is symmetric or aware of the level, such as a
+       rise detector with a PMOS pull-up of its own dead zone, or a pull-down
+       enabled only while SENSE is below VREF.
+     - not fixed; no row of the specification covers a repeated load, and the
+       case is listed in ``signoff/pending``
+   * - B2
+     - The dead zone's width over the detector's rest current runs from 1.15
+       (ff, 125 C, VIN 1.95 V, no load) to 3.14 (ss, -40 C, 1.5 V, 10 mA),
+       because booster_copy runs at a drain voltage near VIN that its diode
+       does not see, and the detector has little headroom at ss, -40 C. At
+       ff, 125 C, VIN 1.95 V the margin against a standing booster current is
+       13 to 15%. A sink of 0.78 times its width gave VOUT 1.246 V there, and
+       a replica current five fourths of the design's gave 1.2267 V on the
+       schematic's dc bench.
+     - medium
+     - Match the copy's drain voltage to its diode's (a cascode) and give the
+       detector the replica's headroom, then set one ratio of about 1.5 to 2.
+     - not fixed; 0 of 80 kit mismatch samples failed at ff and tt, 125 C,
+       VIN 1.95 V with mismatch per finger; listed in ``signoff/pending``
+   * - B3
+     - The schematic's netlist gives a multi-finger device ``m = N`` without
+       ``mult = N``, and the kit divides mismatch by the square root of
+       w l mult, so each device gets one finger's mismatch. Simulated so, 29
+       of 80 samples at tt, 125 C, VIN 1.95 V left the window at no load.
+     - low
+     - Write ``mult`` beside ``m`` for kit devices, or compare with the
+       extracted netlist, where each finger is its own device.
+     - the mc row at ss, VIN 1.5 V passed 40 of 40 in this pessimistic form;
+       listed in ``signoff/pending``
+   * - B4
+     - A 10 to 0 mA release in 100 ns at ff, 125 C, VIN 1.95 V peaks at
+       1.666 V (1.622 V with 100 pF) and stays outside 3% for 4 to 8 us,
+       because only the amplifier's 6 to 8 uA pulls the gate up. Start-up at
+       1.95 V without load peaks at 1.556 V, and a VIN step from 1.5 to
+       1.95 V in 1 us reaches 1.47 V.
+     - medium
+     - The pull-up path of B1.
+     - no row covers overshoot; listed in ``signoff/pending`` for the
+       datasheet
+   * - B5
+     - Steps from no load with 100 pF, where the adaptive bias sits at about
+       a quarter. 0 to 0.1 mA dips to 1.111 V at ss, -40 C, 1.5 V, and 0 to
+       1 mA to 1.002 V at ss, 125 C, 1.5 V, without the booster firing.
+     - low
+     - None in this release. The settling row holds only the time.
+     - listed in ``signoff/pending`` for the datasheet

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 SETTLING_BAND = 6e-3
-SETTLING_STEP = 1e-6
+SETTLING_STEP = 31e-6
 STARTUP_TARGET = 1.2
 STARTUP_BAND = 0.036
 STARTUP_START = 1e-6

@@ -32,7 +32,7 @@ IQ_TOLERANCE = 0.02
 # dB; the estimate with the loop opened is exact by superposition
 PSRR_TOLERANCE = 3.0
 
-STEP_START = 1e-6
+STEP_START = 31e-6
 STEP_RAMP = 100e-9
 STEP_RISE = 9.9e-3
 STEP_LOAD_CAPACITANCE = 1e-15
@@ -191,12 +191,12 @@ def phase_margin(frequencies, loop_gain):
 
 
 def undershoot(times, values, start):
-    """Initial value less the lowest value from the step on, and the time of that low."""
+    """Value just before the step less the lowest value from the step on, and its time."""
     after = times >= start
     if not after.any() or after.all():
         raise CheckError(f"the waveform does not span the step at {start:g} s")
     lowest = np.argmin(np.where(after, values, np.inf))
-    return values[0] - values[lowest], times[lowest]
+    return values[~after][-1] - values[lowest], times[lowest]
 
 
 def load_charge(time):
@@ -469,16 +469,16 @@ def test_margin_difference_just_past_the_tolerance_fails():
 
 # undershoot
 
-def dip(depth, low_time=1.02e-6):
-    times = np.arange(0, 4e-6, 1e-9)
-    values = 1.2 - depth * np.exp(-((times - low_time) / 20e-9) ** 2) * (times >= 1e-6)
+def dip(depth, low_time=STEP_START + 20e-9):
+    times = np.arange(STEP_START - 3e-6, STEP_START + 3e-6, 1e-9)
+    values = 1.2 - depth * np.exp(-((times - low_time) / 20e-9) ** 2) * (times >= STEP_START)
     return times, values
 
 
 def test_undershoot_of_a_dip():
     value, low = undershoot(*dip(0.150), STEP_START)
     assert value == pytest.approx(0.150, abs=1e-6)
-    assert low == pytest.approx(1.02e-6, abs=1e-9)
+    assert low == pytest.approx(STEP_START + 20e-9, abs=1e-9)
 
 
 def test_a_rise_gives_no_undershoot_and_fails_the_bound():
@@ -593,7 +593,7 @@ def test_undershoot_matches_the_waveform_and_the_capacitor_bound(runs):
     bench = figure(runs["step_bench"].wait(), "undershoot_mv")
     runs["undershoot"].wait()
     times, values = read_table(runs["undershoot"].folder / "undershoot.txt", 2)
-    check_level(values[0], "at the start of the step run")
+    check_level(values[times < STEP_START][-1], "just before the step")
     second, low = undershoot(times, values, STEP_START)
     capacitance = output_capacitance(schematic()) + STEP_LOAD_CAPACITANCE
     # If the pass device gave nothing above its 0.1 mA until the low, C_OUT and the load's

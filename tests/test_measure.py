@@ -69,7 +69,8 @@ def test_start_outside_the_run_fails():
 
 
 def test_command_prints_the_figure_and_fails_without_files(tmp_path, capsys):
-    times, values = exponential(1.2, 1e-6, 1e-6, 17e-6)
+    # the step bench steps the load at 31 us
+    times, values = exponential(1.2, 31e-6, 1e-6, 47e-6)
     write(tmp_path / "settling.txt", zip(times, values))
     (tmp_path / "settling_final.txt").write_text(" 1.50000000e+00  1.20000000e+00 \n")
     assert measure.main(["settling", "--folder", str(tmp_path)]) == 0

@@ -56,25 +56,39 @@ Every length lies inside one of the kit's model bins. The bins of both transisto
 | pm_light | 45 deg | 81.9 deg | ff_hot, 1.5 V | met |
 | pm_heavy | 45 deg | 88.8 deg | ss_cold, 1.5 V | met |
 | gain_heavy | 40 dB | 75.9 dB | ff_hot | |
-| undershoot | 200 mV | 206.5 mV | ss_hot, 1.5 V | missed |
+| undershoot | 200 mV | 206.0 mV | ss_hot, 1.5 V | missed |
 | mc_yield | 0.95 | 1.0 | ss_cold and ss_hot | |
 | pm_no_load | 45 deg | 73.1 deg | ff_cold, 1.95 V | met |
 | pm_no_load_cload_max | 45 deg | 56.7 deg | ff_cold, 1.95 V | met |
 | pm_light_cload_max | 45 deg | 72.2 deg | ff_hot, 1.95 V | met |
 | pm_heavy_cload_max | 45 deg | 88.6 deg | ss_hot, 1.95 V | met |
-| undershoot_cload_max | 200 mV | 200.6 mV | ss_hot, 1.5 V | missed |
+| undershoot_cload_max | 200 mV | 200.7 mV | ss_hot, 1.5 V | missed |
 | settling_no_load | 5 us | 1.06 us | ss_cold, 1.5 V | |
 | psrr_1k (stretch) | 40 dB | 49.7 dB | ss_hot, 1.95 V | |
 | startup (stretch) | 20 us | 9.96 us | ss_cold | |
 
-The undershoot rows miss by 6.5 and 0.6 mV at ss, 125 C and VIN 1.5 V, and they stay listed in `signoff/pending`. At 125 C the detector's exponential is weakest and the pass device starts from weak inversion at 0.1 mA, so VOUT reaches its minimum some 20 ns into the ramp, before the booster's mirror has charged. Changes of the booster's capacitor (4 units), gain (24 fingers) and replica current (6 fingers, sink 12) in the sign-off decks of ss_hot, tt_hot and ff_hot at 1.95 V and ss_cold moved the worst figure by at most 5% either way and made other corners worse, so a larger change of the booster is needed. The two-node load-step model of [step_model.md](step_model.md), fed with gm_ea, the sink limit and the detector's rest current from the schematic at each corner (`python -m jurycell.sizing.step_model design`), gives 93 to 154 mV where the schematic gives 160 to 206 mV. It is optimistic at every corner, by a factor of about 2 at ss, -40 C, because it has no charging delay of the booster's mirror node, no pole of the PMOS copy and no clamp capacitance on the detector's source. The model therefore sized the booster's topology, and the schematic's step bench sets its figures.
+The undershoot rows miss by 6.0 and 0.7 mV at ss, 125 C and VIN 1.5 V, and they stay listed in `signoff/pending`. At 125 C the detector's exponential is weakest and the pass device starts from weak inversion at 0.1 mA, so VOUT reaches its minimum some 20 ns into the ramp, before the booster's mirror has charged. Changes of the booster's capacitor (4 units), gain (24 fingers) and replica current (6 fingers, sink 12) in the sign-off decks of ss_hot, tt_hot and ff_hot at 1.95 V and ss_cold moved the worst figure by at most 5% either way and made other corners worse, so a larger change of the booster is needed. The two-node load-step model of [step_model.md](step_model.md), fed with gm_ea, the sink limit and the detector's rest current from the schematic at each corner (`python -m jurycell.sizing.step_model design`), gives 93 to 154 mV where the schematic gives 160 to 206 mV at the same four cases. It is optimistic at every corner, by a factor of about 2 at ss, -40 C, because it has no charging delay of the booster's mirror node, no pole of the PMOS copy and no clamp capacitance on the detector's source. The model therefore sized the booster's topology, and the schematic's step bench sets its figures.
 
 The Monte Carlo spread of VOUT was 4.6 mV (one sigma) at no load and 3.9 mV at 10 mA at ss, -40 C.
 
 The lever chosen for the no-load margin is the load-adaptive bias together with CC of 18.2 pF and the booster's dead zone. At no load the margin is 73.1 deg at worst, and 56.7 deg with 100 pF, both at ff, -40 C, VIN 1.95 V, and 77.8 and 64.5 deg at best. In trial schematics a CC of 10.9 pF left about 10 deg less at no load with 100 pF.
 
+## Faults
+
+| fault | patch changes | caught by | figure |
+| --- | --- | --- | --- |
+| mirror_missized | mirror_output at 8 fingers instead of 2 | vout_max on the schematic | 1.245 to 1.282 V |
+| comp_cap_quarter | compensation units of 15 x 15 um instead of 30 x 30 um | pm_no_load_cload_max on the schematic | 30.7 deg |
+| pass_half_width | 200 pass fingers instead of 400 | not caught | gain_heavy stays 69.4 dB |
+
+At a quarter of CC the margin at 0.1 mA keeps 64.2 deg, so pm_light, which the plan names for this fault, cannot catch it, and the fault names the margin at no load with 100 pF instead. The pass_half_width fault is a listed miss. The amplifier keeps its gain down to a gate level of about 0.25 V, so the half-width gate stays in the gain window, and catching it would need a weaker amplifier.
+
+## Review of the booster
+
+The dead zone had a review round of its own, recorded in the design review's section Review of the booster's dead zone. Its findings are not fixed in this release and are listed in `signoff/pending`. The most serious is that a load switching between 0.1 and 10 mA at 1 to 2 MHz pumps VOUT far above the window, because the booster pulls the gate down on every rise of the load and nothing of comparable strength pulls it up. A release from 10 mA to no load overshoots to about 1.67 V at ff, 125 C, VIN 1.95 V for the same reason.
+
 ## Simulation hazards
 
 Every ngspice run of the project sets `ngbehavior=hsa`, the compatibility mode that the kit's own spinit asserts and that the sign-off command uses. Without it the booster's dead zone and the pass leakage at no load both moved by about a quarter.
 
-The kit's res_xhigh_po body has a voltage coefficient that turns its resistance negative some 140 V across the body. The regulator therefore has a second DC solution with VOUT near -17 V and the string's inner nodes near +60 and -80 V, and ngspice's op reached it at a few loads, corners and mismatch samples. `.nodeset`, `rshunt` and gmin settings only moved the failures. The dc and mc benches therefore power the regulator up from zero and change the load in a transient, and every bench stops its run when an operating point lies outside 0.6 to 2 V on VOUT, so such a point can never count as a figure.
+The kit's res_xhigh_po body has a voltage coefficient that turns its resistance negative some 140 V across the body. The regulator therefore has a second DC solution with VOUT near -17 V and the string's inner nodes near +60 and -80 V, and ngspice's op reached it at a few loads, corners and mismatch samples. `.nodeset`, `rshunt` and gmin settings only moved the failures. The dc, step and mc benches therefore power the regulator up from zero, let it settle for about 30 us and change the load in the same transient, and every bench stops its run when an operating point lies outside 0.6 to 2 V on VOUT, so such a point can never count as a figure. The loop bench still needs operating points for its ac runs and keeps that check.
