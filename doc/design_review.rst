@@ -273,8 +273,9 @@ amplifier and booster around the kit's pass device.
      - medium
      - Recount with six load points, shared decks and the long settling run.
      - The loop points of a corner share one deck and the step transients
-       another. The regulator's sign-off on the schematic took the time
-       recorded in the design description under taskset -c 0,1.
+       another. The regulator's sign-off on the schematic, with its three
+       faults, took 236 s under taskset -c 0,1 on 2026-12-25 (design
+       description, section Sign-off time).
    * - DR14
      - SENSE rising 1.2 V at power-up turns the detector off, and the matched
        pull-up alone holds VOUT near 1.15 V for 15 to 125 us.

@@ -73,6 +73,10 @@ The Monte Carlo spread of VOUT was 4.6 mV (one sigma) at no load and 3.9 mV at 1
 
 The lever chosen for the no-load margin is the load-adaptive bias together with CC of 18.2 pF and the booster's dead zone. At no load the margin is 73.1 deg at worst, and 56.7 deg with 100 pF, both at ff, -40 C, VIN 1.95 V, and 77.8 and 64.5 deg at best. In trial schematics a CC of 10.9 pF left about 10 deg less at no load with 100 pF.
 
+## Sign-off time
+
+On 2026-12-25, `taskset -c 0,1 signoff run signoff/ldo.toml` on this tree, with the schematic held to every row and the three faults run, took 236 s on two cores of this machine. The plan's CI budget allows 15 min for the spec stage and 12 min for the faults on the extracted netlist, so the schematic stage uses about a seventh of it. The whole CI run on two cores is timed once the layout signs off.
+
 ## Faults
 
 | fault | patch changes | caught by | figure |
