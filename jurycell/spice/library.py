@@ -10,8 +10,8 @@ DEVICES = ("nfet_01v8", "pfet_01v8")
 EDGE_TOLERANCE = 1e-9
 
 # The kit's own spinit asserts HSPICE compatibility, and sign-off runs with it too. Without
-# it a kit transistor takes other bins, so the booster's dead zone and the pass leakage at
-# no load both moved by about a quarter in the regulator, and every run here sets it.
+# it a kit transistor whose length lay on a bin edge took the other bin than in sign-off,
+# with currents a quarter apart, so every run here sets it.
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 
 

@@ -27,7 +27,7 @@ Tail, both folding sources, the bottom mirror's current and the booster's bias a
 
 ### Booster with a dead zone
 
-The plan balances the booster's standing current with a matched pull-up at the gate. In trial schematics, which are not kept, the pull-up and the mirrored standing current differed by 20 to 40% over the corners, because the PMOS copy runs at a drain voltage that differs from its diode's and the short lengths that the headroom allows have strong drain-induced barrier lowering. The imbalance moved VOUT by tens of millivolts. The standing current is therefore subtracted ahead of the gain instead. booster_sink takes about twice the detector's rest current at node bx, so booster_diode and booster_output stay off at rest and the booster adds neither offset nor any small-signal path. It acts only once SENSE has fallen far enough to double the detector's current, about n U_T ln 2, or 20 to 30 mV. K C_b (16 times 5.5 pF) is larger than CC, which the plan's rule forbids for a booster in the loop, but with the dead zone it no longer enters any phase margin, so findings DR10 and DR14 are met by construction.
+The plan balances the booster's standing current with a matched pull-up at the gate. In trial schematics, which are not kept, the pull-up and the mirrored standing current differed by 20 to 40% over the corners, because the PMOS copy runs at a drain voltage that differs from its diode's and the short lengths that the headroom allows have strong drain-induced barrier lowering. The imbalance moved VOUT by tens of millivolts. The standing current is therefore subtracted ahead of the gain instead. booster_sink is sized for twice the detector's rest current at node bx, so booster_diode and booster_output stay off at rest (at most 1.9 nA at the gate in the review's runs) and the booster adds neither offset nor any small-signal path. It acts only once SENSE has fallen far enough to raise the detector's current past the sink. Because the detector is driven at its source, that takes U_T ln F, where the sink's current over the detector's rest current F runs from 1.15 to 3.14 over the corners (4.8 to 23 mV), since booster_copy runs at a drain voltage near VIN that its diode does not see. K C_b (16 times 5.5 pF) is larger than CC, which the plan's rule forbids for a booster in the loop, but with the dead zone it no longer enters any phase margin, so findings DR10 and DR14 are met by construction.
 
 ## Design plan
 
@@ -93,6 +93,6 @@ The dead zone had a review round of its own, recorded in the design review's sec
 
 ## Simulation hazards
 
-Every ngspice run of the project sets `ngbehavior=hsa`, the compatibility mode that the kit's own spinit asserts and that the sign-off command uses. Without it the booster's dead zone and the pass leakage at no load both moved by about a quarter.
+Every ngspice run of the project sets `ngbehavior=hsa`, the compatibility mode that the kit's own spinit asserts and that the sign-off command uses. Before the lengths moved off the bin edges, runs without it took other bins than sign-off did, and the pass leakage at no load and the booster's rest current moved by about a quarter.
 
 The kit's res_xhigh_po body has a voltage coefficient that turns its resistance negative some 140 V across the body. The regulator therefore has a second DC solution with VOUT near -17 V and the string's inner nodes near +60 and -80 V, and ngspice's op reached it at a few loads, corners and mismatch samples. `.nodeset`, `rshunt` and gmin settings only moved the failures. The dc, step and mc benches therefore power the regulator up from zero, let it settle for about 30 us and change the load in the same transient, and every bench stops its run when an operating point lies outside 0.6 to 2 V on VOUT, so such a point can never count as a figure. The loop bench still needs operating points for its ac runs and keeps that check.
