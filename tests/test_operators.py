@@ -283,3 +283,13 @@ def test_gate_loop_holds_an_early_pass_at_the_bound_and_settles_inside(sessions)
 def test_gate_loop_that_settles_below_the_range_names_the_bound(sessions):
     with pytest.raises(WidthBoundError, match="lower bound 0.42 um"):
         opvgd(sessions("tt", 27.0), "nfet_01v8", 1e-12, 1.2, 0.3, 0.0)
+
+
+def test_session_runs_in_the_kits_compatibility_mode(sessions):
+    from jurycell.spice.session import _shared_engine
+
+    sessions()
+    values = dict(line.split("\t", 1) for line in
+                  (text.partition(" ")[2] for text in _shared_engine().command("set"))
+                  if "\t" in line)
+    assert values.get("ngbehavior", "").strip() == "hsa"

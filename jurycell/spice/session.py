@@ -1,9 +1,9 @@
-import os
-import tempfile
-from pathlib import Path
 import ctypes
 import ctypes.util
 import math
+import os
+import tempfile
+from pathlib import Path
 
 from .library import (EDGE_TOLERANCE, SPICEINIT, ModelRangeError, check_corner,
                       width_range)
@@ -65,19 +65,17 @@ class _Engine:
         self._start()
 
     def _start(self):
-        # ngspice fixes its compatibility mode while it starts, from the .spiceinit in
-        # SPICE_USERINIT_DIR, so a later 'set ngbehavior' would come too late
-        self._init = tempfile.TemporaryDirectory(prefix="jurycell-spiceinit-")
-        Path(self._init.name, ".spiceinit").write_text(SPICEINIT)
-        previous = os.environ.get("SPICE_USERINIT_DIR")
-        os.environ["SPICE_USERINIT_DIR"] = self._init.name
-        try:
-            self.lib.ngSpice_Init(*self._callbacks, None, None, None, None)
-        finally:
-            if previous is None:
-                del os.environ["SPICE_USERINIT_DIR"]
-            else:
-                os.environ["SPICE_USERINIT_DIR"] = previous
+        # Shared ngspice fixes its compatibility mode while it starts, from a .spiceinit in
+        # the working folder (it ignores SPICE_USERINIT_DIR, and a later 'set ngbehavior'
+        # comes too late), so it starts inside a folder that holds the project's one.
+        with tempfile.TemporaryDirectory(prefix="jurycell-spiceinit-") as folder:
+            Path(folder, ".spiceinit").write_text(SPICEINIT)
+            previous = os.getcwd()
+            os.chdir(folder)
+            try:
+                self.lib.ngSpice_Init(*self._callbacks, None, None, None, None)
+            finally:
+                os.chdir(previous)
         # the BSIM4 parameter check writes bsim4v5.out into the working directory for
         # some ss bins, so it is switched off, and the kit's models are used as they are
         self.command("set ng_nomodcheck")

@@ -10,7 +10,7 @@ Widths and lengths are checked against the kit's model bins before any `alterpar
 
 The kit's BSIM4 parameter check is switched off in the session (`ng_nomodcheck`), because at the ss corner it writes a warning file into the working folder for every bin it loads. The plain re-check deck below runs with the check on.
 
-The session and every batch deck of the project run in the kit's HSPICE compatibility mode (`ngbehavior=hsa`), which the kit's own spinit asserts and the sign-off command uses. libngspice fixes its mode while it starts, so the session writes the setting into a `.spiceinit` in a folder of its own and points `SPICE_USERINIT_DIR` at it before ngspice starts.
+The session and every batch deck of the project run in the kit's HSPICE compatibility mode (`ngbehavior=hsa`), which the kit's own spinit asserts and the sign-off command uses. libngspice fixes its mode while it starts, from a `.spiceinit` in the working folder, and it ignores `SPICE_USERINIT_DIR`. The session therefore starts ngspice inside a folder of its own that holds the project's `.spiceinit`, and a test checks that ngspice reports the mode.
 
 The operators refuse a length on an edge between two model bins (0.18, 0.25, 0.5, 1, 2, 4 and 8 um for both devices). On such an edge ngspice takes either bin depending on how the length was written, and the session, which sets it as a parameter, and the plain re-check deck, which writes it as a literal, then simulate different models. A pfet_01v8 finger of 5.305 / 0.18 um at V_SG = 0.2 V carried 21.5 uA as a parameter and 16.4 uA as a literal in the kit's mode, at ff, 125 C.
 
