@@ -1,4 +1,5 @@
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -293,3 +294,21 @@ def test_session_runs_in_the_kits_compatibility_mode(sessions):
                   (text.partition(" ")[2] for text in _shared_engine().command("set"))
                   if "\t" in line)
     assert values.get("ngbehavior", "").strip() == "hsa"
+
+
+def test_bin_edge_length_takes_another_model_as_a_literal(tmp_path):
+    # the reason the operators refuse a length on a bin edge
+    from jurycell.spice.library import SPICEINIT, default_library
+
+    deck = (ROOT / "tests" / "cases" / "bin_edge" / "literal_and_parameter.cir").read_text()
+    (tmp_path / ".spiceinit").write_text(SPICEINIT)
+    (tmp_path / "deck.cir").write_text(deck.replace("LIBRARY", str(default_library())))
+    done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=tmp_path, capture_output=True,
+                          text=True)
+    assert done.returncode == 0, done.stderr
+    found = {name: abs(float(value)) for name, value in
+             re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+    assert set(found) == {"edge_literal", "edge_parameter", "inside_literal",
+                          "inside_parameter"}, done.stdout
+    assert found["edge_parameter"] / found["edge_literal"] > 1.15
+    assert found["inside_parameter"] == pytest.approx(found["inside_literal"], rel=1e-6)

@@ -187,7 +187,7 @@ def _prepare(session, device, current, length, m):
         raise ValueError(f"m = {m!r} must be a whole number of at least 1")
     length = number("L", length)
     # On a shared edge ngspice takes either bin by how the length was rounded, so a
-    # literal length and a parameter can land in bins whose currents differ by a quarter.
+    # literal length and a parameter can land in bins whose currents differ by up to 31%.
     edges = inner_length_edges(device, session.corner, session.library)
     if any(abs(length - edge) <= 1e-6 for edge in edges):
         raise SizingError(f"{device}: L = {length:g} um lies on an edge between two model bins "

@@ -11,7 +11,7 @@ EDGE_TOLERANCE = 1e-9
 
 # The kit's own spinit asserts HSPICE compatibility, and sign-off runs with it too. Without
 # it a kit transistor whose length lay on a bin edge took the other bin than in sign-off,
-# with currents a quarter apart, so every run here sets it.
+# with currents up to 31% apart, so every run here sets it.
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 
 

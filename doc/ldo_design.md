@@ -23,11 +23,11 @@ The amplifier cell `ldo_amplifier` holds every device but the pass device, CC, C
 | folded cascode | tail, input_sense, input_reference, fold_bias, fold_diode, fold_sense, fold_output, cascode_sense, cascode_output, cascode_bias, cascode_bias_sink, mirror_diode, mirror_output | SENSE on the diode side, so a rising SENSE raises the gate; the folding sources carry the tail current, so the output can pull the gate to within about 0.1 V of VIN at no load |
 | booster | replica_source, replica_upper, replica_lower, detector, detector_clamp, booster capacitor, detector_load, booster_copy, booster_sink, booster_diode, booster_output | common-gate detector with its source coupled to SENSE, its current copied to node bx, where booster_sink removes about twice its rest current before booster_diode and the 16 booster_output fingers pull the gate down |
 
-Tail, both folding sources, the bottom mirror's current and the booster's bias all follow the master current, which is set by the pass current from no load to about 0.1 mA and clamped above. At no load the master current is about a quarter of its full value, so gm_ea and the crossover fall with the load, as section Loop of the plan asks. The detector_clamp diode on the detector's source is the clamp of finding DR14. A rising SENSE lifts the source only until the diode conducts, and it recovers at once.
+Tail, both folding sources, the bottom mirror's current and the booster's bias all follow the master current, which is set by the pass current from no load to about 0.1 mA and clamped above. At no load the master current is 0.56 to 0.65 uA against 2.2 to 3.1 uA at 10 mA (`python -m jurycell.amplifier_benches`), so gm_ea and the crossover fall with the load, as section Loop of the plan asks. The detector_clamp diode on the detector's source is the clamp of finding DR14. A rising SENSE lifts the source only until the diode conducts, and it recovers at once.
 
 ### Booster with a dead zone
 
-The plan balances the booster's standing current with a matched pull-up at the gate. In trial schematics, which are not kept, the pull-up and the mirrored standing current differed by 20 to 40% over the corners, because the PMOS copy runs at a drain voltage that differs from its diode's and the short lengths that the headroom allows have strong drain-induced barrier lowering. The imbalance moved VOUT by tens of millivolts. The standing current is therefore subtracted ahead of the gain instead. booster_sink is sized for twice the detector's rest current at node bx, so booster_diode and booster_output stay off at rest (at most 1.9 nA at the gate in the review's runs) and the booster adds neither offset nor any small-signal path. It acts only once SENSE has fallen far enough to raise the detector's current past the sink. Because the detector is driven at its source, that takes U_T ln F, where the sink's current over the detector's rest current F runs from 1.15 to 3.14 over the corners (4.8 to 23 mV), since booster_copy runs at a drain voltage near VIN that its diode does not see. K C_b (16 times 5.5 pF) is larger than CC, which the plan's rule forbids for a booster in the loop, but with the dead zone it no longer enters any phase margin, so findings DR10 and DR14 are met by construction.
+The plan balances the booster's standing current with a matched pull-up at the gate. A pull-up matched in that way depends on the PMOS copy of the detector's current, which runs at a drain voltage that differs from its diode's, and the short lengths that the headroom allows have strong drain-induced barrier lowering. In the review of the dead zone (design review, section Review of the booster's dead zone) booster_copy carried 1.22 to 1.55 times the detector's current over the corners, so a pull-up matched to the detector would have left a standing error of that size at the gate. The standing current is therefore subtracted ahead of the gain instead. booster_sink is sized for twice the detector's rest current at node bx, so booster_diode and booster_output stay off at rest (at most 1.9 nA at the gate in the review's runs) and the booster adds neither offset nor any small-signal path. It acts only once SENSE has fallen far enough to raise the detector's current past the sink. Because the detector is driven at its source, that takes U_T ln F, where the sink's current over the detector's rest current F runs from 1.15 to 3.14 over the corners (4.8 to 23 mV), since booster_copy runs at a drain voltage near VIN that its diode does not see. K C_b (16 times 5.5 pF) is larger than CC, which the plan's rule forbids for a booster in the loop, but with the dead zone it no longer enters any phase margin, so findings DR10 and DR14 are met by construction.
 
 ## Design plan
 
@@ -42,7 +42,7 @@ The plan is evaluated at ss, -40 C, VIN 1.5 V and 10 mA, the worst corner for he
 | string | res_xhigh_po 0.35 x 10.88 um, 80 kOhm |
 | bias resistor | res_xhigh_po 0.35 x 80.07 um, 590 kOhm |
 
-Every length lies inside one of the kit's model bins. The bins of both transistors meet at L = 0.15, 0.18, 0.25, 0.5, 1, 2, 4 and 8 um, and on such an edge ngspice takes either bin depending on how the length was written. A pass finger at L = 0.18 um carried 21.5 uA with its length given as a parameter and 16.4 uA as a literal in the kit's HSPICE compatibility mode. The operators therefore refuse a length on an edge.
+Every length lies inside one of the kit's model bins. The bins of both transistors meet at L = 0.15, 0.18, 0.25, 0.5, 1, 2, 4 and 8 um, and on such an edge ngspice takes either bin depending on how the length was written. A pass finger at L = 0.18 um carried 31% more current with its size given as parameters than as literals in the kit's HSPICE compatibility mode (the deck `tests/cases/bin_edge/literal_and_parameter.cir`). The operators therefore refuse a length on an edge.
 
 ## Results on the schematic
 
@@ -71,7 +71,7 @@ The undershoot rows miss by 6.0 and 0.7 mV at ss, 125 C and VIN 1.5 V, and they 
 
 The Monte Carlo spread of VOUT was 4.6 mV (one sigma) at no load and 3.9 mV at 10 mA at ss, -40 C.
 
-The lever chosen for the no-load margin is the load-adaptive bias together with CC of 18.2 pF and the booster's dead zone. At no load the margin is 73.1 deg at worst, and 56.7 deg with 100 pF, both at ff, -40 C, VIN 1.95 V, and 77.8 and 64.5 deg at best. In trial schematics a CC of 10.9 pF left about 10 deg less at no load with 100 pF.
+The lever chosen for the no-load margin is the load-adaptive bias together with CC of 18.2 pF and the booster's dead zone. At no load the margin is 73.1 deg at worst, and 56.7 deg with 100 pF, both at ff, -40 C, VIN 1.95 V, and 77.8 and 64.5 deg at best.
 
 ## Sign-off time
 
@@ -93,6 +93,6 @@ The dead zone had a review round of its own, recorded in the design review's sec
 
 ## Simulation hazards
 
-Every ngspice run of the project sets `ngbehavior=hsa`, the compatibility mode that the kit's own spinit asserts and that the sign-off command uses. Before the lengths moved off the bin edges, runs without it took other bins than sign-off did, and the pass leakage at no load and the booster's rest current moved by about a quarter.
+Every ngspice run of the project sets `ngbehavior=hsa`, the compatibility mode that the kit's own spinit asserts and that the sign-off command uses. Before the lengths moved off the bin edges, runs without it took other bins than sign-off did, with currents up to 31% apart (the bin-edge deck above).
 
 The kit's res_xhigh_po body has a voltage coefficient that turns its resistance negative some 140 V across the body. The regulator therefore has a second DC solution with VOUT near -17 V and the string's inner nodes near +60 and -80 V, and ngspice's op reached it at a few loads, corners and mismatch samples. `.nodeset`, `rshunt` and gmin settings only moved the failures. The dc, step and mc benches therefore power the regulator up from zero, let it settle for about 30 us and change the load in the same transient, and every bench stops its run when an operating point lies outside 0.6 to 2 V on VOUT, so such a point can never count as a figure. The loop bench still needs operating points for its ac runs and keeps that check.

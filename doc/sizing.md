@@ -12,7 +12,7 @@ The kit's BSIM4 parameter check is switched off in the session (`ng_nomodcheck`)
 
 The session and every batch deck of the project run in the kit's HSPICE compatibility mode (`ngbehavior=hsa`), which the kit's own spinit asserts and the sign-off command uses. libngspice fixes its mode while it starts, from a `.spiceinit` in the working folder, and it ignores `SPICE_USERINIT_DIR`. The session therefore starts ngspice inside a folder of its own that holds the project's `.spiceinit`, and a test checks that ngspice reports the mode.
 
-The operators refuse a length on an edge between two model bins (0.18, 0.25, 0.5, 1, 2, 4 and 8 um for both devices). On such an edge ngspice takes either bin depending on how the length was written, and the session, which sets it as a parameter, and the plain re-check deck, which writes it as a literal, then simulate different models. A pfet_01v8 finger of 5.305 / 0.18 um at V_SG = 0.2 V carried 21.5 uA as a parameter and 16.4 uA as a literal in the kit's mode, at ff, 125 C.
+The operators refuse a length on an edge between two model bins (0.18, 0.25, 0.5, 1, 2, 4 and 8 um for both devices). On such an edge ngspice takes either bin depending on how the length was written, and the session, which sets it as a parameter, and the plain re-check deck, which writes it as a literal, then simulate different models. A pfet_01v8 finger of 5.305 / 0.18 um at V_SG = 0.2 V and ff, 125 C carried 53.7 nA with its size given as parameters and 41.0 nA as literals in the kit's mode, and the same finger at L = 0.2 um carried 14.4 nA either way (the deck `tests/cases/bin_edge/literal_and_parameter.cir`, run by a test of `tests/test_operators.py`).
 
 ## Operators
 
