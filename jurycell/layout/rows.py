@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from .devices import COLUMN_METAL, HEAD, mos_row
 from .primitives.guard_ring import RING_WIDTH, guard_ring
-from .tech import RULES
+from .tech import RULES, snap
 
 STRAP = 400         # met2 strap height, one via with via.5a both ways
 STRAP_SPACE = 300
@@ -19,7 +19,7 @@ class RoutedRow:
     gate_bars: dict     # gate net to its met1 bar
 
 
-def routed_row(draw, spec, rail, straps, diode=None, strap=STRAP):
+def routed_row(draw, spec, rail, straps, diode=None, strap=STRAP, shorted=False):
     """One row inside its guard ring, with every column on a met2 strap below.
 
     straps lists the column nets top to bottom. Gate nets are joined on li
@@ -59,14 +59,24 @@ def routed_row(draw, spec, rail, straps, diode=None, strap=STRAP):
     kind = "p" if spec.kind == "nfet" else "n"
     ring = guard_ring(draw, kind, ix0, iy0, ix1, iy1)
 
-    # dummies to the ring on li
+    # dummies to the ring or to their own columns on li
     for i in spec.dummies:
         gx = row.gate_x[i]
         hy = row.head_y[0]
-        if gx < (x0 + x1) / 2:
-            draw.box("li", ix0, hy - 165, gx + 85, hy + 165)
+        left = gx < (x0 + x1) / 2
+        net = spec.columns[i]
+        if shorted and spec.columns[i + 1] != net:
+            raise ValueError(f"dummy finger {i} lies between {net} and {spec.columns[i + 1]}")
+        if net == rail or not shorted:
+            edge = ix0 if left else ix1
         else:
-            draw.box("li", gx - 85, hy - 165, ix1, hy + 165)
+            outer = row.column_x[i if left else i + 1]
+            edge = outer - 85 if left else outer + 85
+            draw.box("li", outer - 85, row.box[3] - 200, outer + 85, hy + 165)
+        if left:
+            draw.box("li", edge, hy - 165, gx + 85, hy + 165)
+        else:
+            draw.box("li", gx - 85, hy - 165, edge, hy + 165)
 
     # met2 straps
     strap_box = {}
@@ -77,7 +87,7 @@ def routed_row(draw, spec, rail, straps, diode=None, strap=STRAP):
         if net not in strap_box:
             raise ValueError(f"column net {net} has no strap")
         sx0, sy0, sx1, sy1 = strap_box[net]
-        middle = (row.box[1] + row.box[3]) // 2
+        middle = snap((row.box[1] + row.box[3]) / 2)
         draw.box("met1", cx - COLUMN_METAL // 2, sy0, cx + COLUMN_METAL // 2, middle)
         draw.cut_line("via", cx - COLUMN_METAL // 2 + 55, sy0 + 85, cx + COLUMN_METAL // 2 - 55,
                       sy1 - 85)

@@ -86,9 +86,11 @@ def _body(draw, x0, width, length):
     return boxes
 
 
-def build(name, size):
-    layout = new_layout()
-    cell = layout.create_cell(name)
+def draw_string(layout, cell, size, labels=True):
+    """Draw the string into cell and return its port stubs and ring in nm.
+
+    Each stub is the met2 box that crosses the ring, keyed by its net.
+    """
     draw = Drawing(layout, cell)
     width, length = nm(size["width"]), nm(size["segment"])
     ends = heads(size["segments"])
@@ -120,6 +122,7 @@ def build(name, size):
     # joints and ports on met2 stubs across the ring
     # Each stub lands on one via over the middle of its jumper, so that a break in
     # the jumper on either side opens the string instead of being bridged on met2.
+    stubs = {}
     for level, (edge, inner) in enumerate(((ring[1], iy0), (ring[3], iy1))):
         members = {}
         for k, pair in enumerate(ends):
@@ -130,7 +133,15 @@ def build(name, size):
             px0 = snap((x0 + x1 - PAD) / 2)
             py0 = y0 if level == 0 else y1 - PAD
             draw.cut_line("via", px0 + 85, py0 + 85, px0 + PAD - 85, py0 + PAD - 85)
-            draw.box("met2", px0, py0 + PAD - level * PAD, px0 + PAD, edge)
-            draw.label("met2", net, px0 + PAD // 2, snap((edge + inner) / 2))
-    draw.label("met1", "VSS", ring[0] + RING_WIDTH // 2, (iy0 + iy1) // 2)
+            stubs[net] = draw.box("met2", px0, py0 + PAD - level * PAD, px0 + PAD, edge)
+            if labels:
+                draw.label("met2", net, px0 + PAD // 2, snap((edge + inner) / 2))
+    if labels:
+        draw.label("met1", "VSS", ring[0] + RING_WIDTH // 2, (iy0 + iy1) // 2)
+    return {"stubs": stubs, "ring": ring}
+
+
+def build(name, size):
+    layout = new_layout()
+    draw_string(layout, layout.create_cell(name), size)
     return layout, {"ports": ports(size["segments"]), "devices": devices(size)}

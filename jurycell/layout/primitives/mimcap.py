@@ -47,10 +47,13 @@ def unit(draw, x0, y0, w, l):
     draw.cut_line("via3", left + inset, y0 + margin, right - inset, y0 + l - margin)
 
 
-def build(name, size):
+def draw_array(layout, cell, size, labels=True):
+    """Draw the array into cell and return its terminal boxes in nm.
+
+    The boxes are the met4 bus on TOP, the met3 sheet on BOT and the outer
+    edge of the tap ring.
+    """
     w, l, columns, rows = check_size(size)
-    layout = new_layout()
-    cell = layout.create_cell(name)
     draw = Drawing(layout, cell)
 
     # capm units on one met3 bottom plate
@@ -76,7 +79,15 @@ def build(name, size):
                        sheet[2] + RING_MARGIN, bus_y1 + RING_MARGIN)
 
     # ports
-    draw.label("met4", "TOP", (bus[0] + bus[2]) // 2, (bus[1] + bus[3]) // 2)
-    draw.label("met3", "BOT", (sheet[0] + sheet[2]) // 2, -SHEET_MARGIN // 2)
-    draw.label("met1", "VSS", outer[0] + RING_WIDTH // 2, (outer[1] + outer[3]) // 2)
+    if labels:
+        draw.label("met4", "TOP", (bus[0] + bus[2]) // 2, (bus[1] + bus[3]) // 2)
+        draw.label("met3", "BOT", (sheet[0] + sheet[2]) // 2, -SHEET_MARGIN // 2)
+        draw.label("met1", "VSS", outer[0] + RING_WIDTH // 2, (outer[1] + outer[3]) // 2)
+    return {"bus": bus, "sheet": sheet, "ring": outer}
+
+
+def build(name, size):
+    check_size(size)
+    layout = new_layout()
+    draw_array(layout, layout.create_cell(name), size)
     return layout, {"ports": ["TOP", "BOT", "VSS"], "devices": devices(size)}

@@ -51,3 +51,58 @@ def build(name, size):
     routed = routed_row(draw, spec, rail, ["OUT", "IN", rail], diode="IN")
     label_straps(draw, routed)
     return layout, {"ports": ["IN", "OUT", rail], "devices": devices(size)}
+
+
+def spread(counts):
+    """Order of units, one letter each, that spreads every device along a row.
+
+    counts maps a letter to its units. Half of each device's units are spread
+    evenly over one half of the row and mirrored into the other, and the odd
+    units left over stand in the middle, so that the centroids meet there.
+    """
+    keyed = []
+    for index, (letter, units) in enumerate(counts.items()):
+        half = units // 2
+        keyed += [((k + 0.5) / half, index, letter) for k in range(half)]
+    left = "".join(letter for _, _, letter in sorted(keyed))
+    middle = "".join(letter for letter, units in counts.items() if units % 2)
+    return left + middle + left[::-1]
+
+
+def group(devices, source):
+    """Columns, gates and end dummies of a row of devices on one source.
+
+    devices maps each device to its (drain, gate, m). Units of two fingers
+    share a drain and are spread along the row. A device of odd m stands its
+    single finger at one end, next to a dummy that is tied to its drain, so a
+    row holds at most two such devices.
+    """
+    odd = [name for name, (_, _, m) in devices.items() if m % 2]
+    if len(odd) > 2:
+        raise ValueError(f"{', '.join(odd)}: a row holds at most two devices of odd m")
+    if any(m < 1 for _, _, m in devices.values()):
+        raise ValueError("every device of a row needs at least one finger")
+    letters = {chr(ord("A") + k): name for k, name in enumerate(devices)}
+    order = spread({letter: devices[name][2] // 2 for letter, name in letters.items()})
+    ends = (odd + [None, None])[:2]
+
+    columns, gates = [], []
+    if ends[0]:
+        drain, gate, _ = devices[ends[0]]
+        columns += [drain, drain, source]
+        gates += [drain, gate]
+    else:
+        columns += [source, source]
+        gates.append(source)
+    for letter in order:
+        drain, gate, _ = devices[letters[letter]]
+        gates += [gate, gate]
+        columns += [drain, source]
+    if ends[1]:
+        drain, gate, _ = devices[ends[1]]
+        gates += [gate, drain]
+        columns += [drain, drain]
+    else:
+        gates.append(source)
+        columns.append(source)
+    return columns, gates, (0, len(gates) - 1)

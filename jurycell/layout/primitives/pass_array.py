@@ -43,8 +43,8 @@ def grid(segments):
     return columns, math.ceil(segments / columns)
 
 
-def segment_cell(layout, size):
-    cell = layout.create_cell("pass_segment")
+def segment_cell(layout, size, name):
+    cell = layout.create_cell(name)
     draw = Drawing(layout, cell)
     columns, gates = arrangement(size["fingers"])
     spec = RowSpec(kind="pfet", w=nm(size["w"]), l=nm(size["l"]), columns=columns, gates=gates,
@@ -59,13 +59,12 @@ def segment_cell(layout, size):
     return cell, routed
 
 
-def build(name, size):
+def draw_array(layout, top, size, labels=True):
+    """Draw the segments and their buses into top and return the met4 collectors in nm."""
     if size["segments"] < 1:
-        raise ValueError(f"{name}: at least one segment")
-    layout = new_layout()
-    top = layout.create_cell(name)
+        raise ValueError(f"{top.name}: at least one segment")
     draw = Drawing(layout, top)
-    segment, routed = segment_cell(layout, size)
+    segment, routed = segment_cell(layout, size, f"{top.name}_segment")
     rx0, ry0, rx1, ry1 = routed.ring
     n_columns, n_rows = grid(size["segments"])
     pitch_y = ry1 - ry0 - RING_WIDTH
@@ -117,11 +116,18 @@ def build(name, size):
 
     left = source_bus_x
     right = (n_columns - 1) * pitch_x + drain_bus_x + BUS
-    draw.box("met4", left, s_collector[0], right, s_collector[1])
-    draw.box("met4", left, d_collector[0], right, d_collector[1])
-    draw.box("met4", left, g_collector[0], right, g_collector[1])
-    middle = (left + right) // 2
-    draw.label("met4", "S", middle, sum(s_collector) // 2)
-    draw.label("met4", "D", middle, sum(d_collector) // 2)
-    draw.label("met4", "G", middle, sum(g_collector) // 2)
+    collectors = {
+        "S": draw.box("met4", left, s_collector[0], right, s_collector[1]),
+        "D": draw.box("met4", left, d_collector[0], right, d_collector[1]),
+        "G": draw.box("met4", left, g_collector[0], right, g_collector[1]),
+    }
+    if labels:
+        for net, (x0, y0, x1, y1) in collectors.items():
+            draw.label("met4", net, (x0 + x1) // 2, (y0 + y1) // 2)
+    return collectors
+
+
+def build(name, size):
+    layout = new_layout()
+    draw_array(layout, layout.create_cell(name), size)
     return layout, {"ports": ["G", "D", "S"], "devices": devices(size)}
