@@ -6,9 +6,9 @@ CHECKED := $(shell $(PYTHON) -c "import tomllib; print(' '.join(n for n, s in to
 BENCHES := $(basename $(notdir $(wildcard xschem/tb/*.sch)))
 REGULATOR := ldo_amplifier ldo
 
-.PHONY: all install layout netlists benches checks test signoff clean
+.PHONY: all install layout netlists benches extracted checks test signoff clean
 
-all: layout netlists benches
+all: layout netlists benches extracted
 
 # the project is run from the work tree, so only its dependencies are installed
 install:
@@ -16,6 +16,13 @@ install:
 
 layout:
 	$(PYTHON) -m jurycell.layout --out build/gds
+	$(PYTHON) -m jurycell.layout.ldo --out build/gds
+
+# the regulator's netlist for simulation: C extraction with parallel fingers on one line
+extracted: build/merged/ldo.spice
+
+build/merged/ldo.spice: layout build/netlist/ldo.spice
+	$(PYTHON) -m jurycell.extracted build/gds/ldo.gds ldo build/netlist/ldo.spice $@
 
 netlists: $(CELLS:%=build/netlist/%.spice) $(REGULATOR:%=build/netlist/%.spice)
 
@@ -35,7 +42,7 @@ build/netlist build/benches $(HOME)/.xschem:
 	mkdir -p $@
 
 checks: layout
-	for cell in $(CHECKED); do $(PYTHON) -m jurycell.layout.checks build/gds/$$cell.gds $$cell || exit 1; done
+	for cell in $(CHECKED) ldo; do $(PYTHON) -m jurycell.layout.checks build/gds/$$cell.gds $$cell || exit 1; done
 
 test:
 	$(PYTHON) -m pytest -q tests

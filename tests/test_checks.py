@@ -207,3 +207,72 @@ def test_deleted_dummy_behind_gate_short_fails(built, tmp_path):
                                                  gate.top))
     path = damaged(built, tmp_path, "mirror_s", damage)
     assert check_cell(path, "mirror_s") != []
+
+
+def shorted_row(tmp_path, damage=None):
+    """A row whose end dummies sit between columns of X and are tied to X, as in the regulator."""
+    from jurycell.layout.devices import Drawing, RowSpec, new_layout
+    from jurycell.layout.rows import label_straps, routed_row
+    layout = new_layout()
+    cell = layout.create_cell("shorted")
+    draw = Drawing(layout, cell)
+    spec = RowSpec(kind="nfet", w=1000, l=1000, columns=["X", "X", "VSS", "X", "X"],
+                   gates=["X", "G", "G", "X"], dummies=(0, 3))
+    label_straps(draw, routed_row(draw, spec, "VSS", ["X", "VSS"], shorted=True))
+    if damage:
+        cell.flatten(True)
+        damage(layout, cell, lambda key: layout.layer(LAYERS[key].number, LAYERS[key].datatype))
+    path = tmp_path / "shorted.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_shorted_end_dummies_pass(tmp_path):
+    assert check_cell(shorted_row(tmp_path), "shorted") == []
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_dummy_shorted_on_one_side_only_fails(tmp_path, side):
+    """The outer column loses its contacts, so the dummy joins X on its inner side only."""
+    def damage(layout, cell, layer):
+        diff = region(cell, layer("diff")).bbox()
+        x = diff.left if side == "left" else diff.right - 300
+        cut = db.Region(db.Box(x, diff.bottom, x + 300, diff.top))
+        replace(cell, layer("licon"), region(cell, layer("licon")) - cut)
+    problems = check_cell(shorted_row(tmp_path, damage), "shorted")
+    assert any(f"no dummy at the {side} end" in p for p in problems), problems
+    assert len(problems) == 1
+
+
+def test_shorted_row_rejects_dummy_between_two_nets():
+    from jurycell.layout.devices import Drawing, RowSpec, new_layout
+    from jurycell.layout.rows import routed_row
+    layout = new_layout()
+    draw = Drawing(layout, layout.create_cell("mixed"))
+    spec = RowSpec(kind="nfet", w=1000, l=1000, columns=["X", "Y", "VSS", "X", "X"],
+                   gates=["X", "G", "G", "X"], dummies=(0, 3))
+    with pytest.raises(ValueError, match="between X and Y"):
+        routed_row(draw, spec, "VSS", ["X", "Y", "VSS"], shorted=True)
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_narrow_row_end_dummy_deleted_fails(tmp_path, side):
+    """A row shorter than its fingers are wide is still read along its gates."""
+    from jurycell.layout.devices import Drawing, RowSpec, new_layout
+    from jurycell.layout.rows import label_straps, routed_row
+    layout = new_layout()
+    cell = layout.create_cell("narrow")
+    draw = Drawing(layout, cell)
+    spec = RowSpec(kind="nfet", w=6000, l=600, columns=["VSS", "VSS", "X", "VSS", "VSS"],
+                   gates=["VSS", "G", "G", "VSS"], dummies=(0, 3))
+    label_straps(draw, routed_row(draw, spec, "VSS", ["X", "VSS"]))
+    path = tmp_path / "narrow.gds"
+    layout.write(str(path))
+    assert check_cell(path, "narrow") == []
+    cell.flatten(True)
+    delete_end_dummy(side)(layout, cell,
+                           lambda key: layout.layer(LAYERS[key].number, LAYERS[key].datatype))
+    layout.write(str(path))
+    problems = check_cell(path, "narrow")
+    assert any(f"row at y=" in p and f"no dummy at the {side} end" in p for p in problems), \
+        problems

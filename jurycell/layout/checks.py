@@ -91,6 +91,17 @@ def _same(a, b):
     return a is not None and b is not None and a.cluster_id == b.cluster_id
 
 
+def _shorted(c, gate, gate_net, across):
+    """True when the diffusion on both sides of the gate is on the gate's own net."""
+    box = gate.bbox()
+    middle = box.center()
+    if across:
+        sides = [db.Point(box.left - 10, middle.y), db.Point(box.right + 10, middle.y)]
+    else:
+        sides = [db.Point(middle.x, box.bottom - 10), db.Point(middle.x, box.top + 10)]
+    return all(_same(c.net("sd", point), gate_net) for point in sides)
+
+
 def _check_transistors(c, gates):
     problems = []
     if not c.rings:
@@ -111,16 +122,22 @@ def _check_transistors(c, gates):
         if not row:
             continue
         box = diff.bbox()
-        across = box.width() >= box.height()
+        # A row runs along x when its gates span the same heights, whatever its outline.
+        spans = {(g.bbox().bottom, g.bbox().top) for g in row}
+        across = len(spans) == 1 if len(row) > 1 else box.width() >= box.height()
         row.sort(key=lambda g: g.bbox().center().x if across else g.bbox().center().y)
         where = (f"row at y={box.center().y * c.dbu:g} um" if across
                  else f"row at x={box.center().x * c.dbu:g} um")
         for gate, side in ((row[0], "left" if across else "bottom"),
                            (row[-1], "right" if across else "top")):
             ring = ring_of.get(gate) or c.enclosing_ring(gate)
-            if ring is None or not _same(c.net("poly", _inner_point(gate)), ring[3]):
-                problems.append(f"{where}: no dummy at the {side} end "
-                                f"(gate at {c.um(_inner_point(gate))} is not on the ring net)")
+            gate_net = c.net("poly", _inner_point(gate))
+            if ring is not None and (_same(gate_net, ring[3]) or _shorted(c, gate, gate_net,
+                                                                          across)):
+                continue
+            problems.append(f"{where}: no dummy at the {side} end "
+                            f"(gate at {c.um(_inner_point(gate))} is neither on the ring net "
+                            "nor shorted to its source and drain)")
     return problems
 
 

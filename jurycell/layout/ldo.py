@@ -365,7 +365,11 @@ def main(argv=None):
     parser.add_argument("--out", default="build/gds")
     parser.add_argument("--table", default=str(topology.TABLE))
     args = parser.parse_args(argv)
-    layout = build(topology.load(args.table))
+    try:
+        layout = build(topology.load(args.table))
+    except (topology.TableError, LayoutError, ValueError) as error:
+        print(f"ldo layout: {error}", file=sys.stderr)
+        return 1
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     path = out / "ldo.gds"

@@ -31,6 +31,14 @@ C {devices/lab_pin.sym} 300 230 0 0 {name=l17 sig_type=std_logic lab=SENSE}
 C {devices/code_shown.sym} -400 300 0 0 {name=control only_toplevel=false value="
 * the load tapers below 0.6 V so that no solution far below ground can carry it
 .param iload=0 cload=1f
+* The string's res_xhigh_po model also allows a solution near -17 V, which the
+* operating point found on the extracted netlist at ss, 125 C, 1.95 V with no load
+* and at ff, -40 C, 1.5 V with 0.1 mA. A bench diode with no capacitance and 1e-18 A
+* of saturation current holds VOUT above -0.6 V, which rules that solution out and
+* leaves the regulator's own operating point alone.
+.nodeset v(VOUT)=1.2 v(SENSE)=1.2
+Dguard 0 VOUT guard
+.model guard D(IS=1e-18 CJO=0 N=1)
 .control
 set num_threads=1
 foreach capacitance 1f 100p
