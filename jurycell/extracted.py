@@ -148,13 +148,13 @@ def merge(text, cell, order):
     return "\n".join(out) + "\n"
 
 
-def extract(gds, cell, out_dir):
-    """Magic's flat netlist of cell with capacitance and no wiring resistance."""
+def extract(gds, cell, out_dir, mode="c"):
+    """Magic's flat netlist of cell with capacitance, and wiring resistance in mode rc."""
     rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / \
         "sky130A.magicrc"
     target = Path(out_dir) / f"{cell}.magic.spice"
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(SCRIPT),
-                          str(Path(gds).resolve()), cell, str(target.resolve())],
+                          str(Path(gds).resolve()), cell, str(target.resolve()), mode],
                          cwd=out_dir, capture_output=True, text=True, timeout=600)
     if run.returncode != 0 or "extract:" in run.stderr or not target.is_file():
         raise NetlistError(f"magic did not extract {cell}: {run.stderr.strip()[-400:]}")

@@ -90,15 +90,19 @@ def test_pair_needs_units_of_four():
         ldo.row_spec(table, list(ldo.PAIR))
 
 
-def test_pass_and_resistor_sizes_that_do_not_divide_are_refused():
+def test_pass_and_resistor_sizes_the_drawing_cannot_take_are_refused():
     table = copy.deepcopy(TABLE)
     table["devices"]["pass"]["m"] = 390
     with pytest.raises(ldo.LayoutError, match="20-finger"):
         ldo.pass_block(new_layout(), table)
     table = copy.deepcopy(TABLE)
-    table["resistors"]["string"]["l"] = 10.87
-    with pytest.raises(ldo.LayoutError, match="does not split"):
-        ldo.resistor_block(new_layout(), table, "string", {"TOP": "VOUT", "BOT": "VSS"})
+    table["resistors"]["string"]["model"] = "res_xhigh_po_0p69"
+    with pytest.raises(ldo.LayoutError, match="only one res_xhigh_po_0p35"):
+        ldo.resistor_block(new_layout(), table, "string", "VOUT")
+    table = copy.deepcopy(TABLE)
+    table["resistors"]["string"]["m"] = 2
+    with pytest.raises(ldo.LayoutError, match="only one res_xhigh_po_0p35"):
+        ldo.resistor_block(new_layout(), table, "string", "VOUT")
 
 
 def test_capacitor_arrays_hold_the_table_counts():

@@ -34,9 +34,6 @@ ROWS = [
 ]
 PAIR = ("input_sense", "input_reference")
 
-# Resistors are cut into series segments of equal length, an even count so
-# that both ends of the string leave on the same side.
-SEGMENTS = {"bias_resistor": 6, "string": 4}
 RESISTOR_WIDTH = 0.35
 
 # C_OUT is split in two arrays, since 22 units have no shape that fits
@@ -137,32 +134,33 @@ def row_block(layout, table, members):
     return Block(cell, exits)
 
 
-def resistor_block(layout, table, name, ends):
-    """A resistor as a string of equal segments, turned so that its ends face right."""
+def resistor_block(layout, table, name, top_net):
+    """A resistor as one body whose bottom end sits on the VSS ring, turned so its top faces right.
+
+    One body keeps the extracted resistor as the schematic has it. Cut into
+    short series segments, the kit's res_xhigh_po model reaches its negative
+    resistance at about 47 V per 2.7 um segment, and the loop bench's operating
+    point found such a solution with the string's inner nodes at tens of volts.
+    """
     entry = topology._entry(table, "resistors", name, ("l", "m"))
-    segments = SEGMENTS[name]
-    length = nm(entry["l"])
     if entry["model"] != divider.model(RESISTOR_WIDTH) or int(entry["m"]) != 1:
         raise LayoutError(f"{name}: only one res_xhigh_po_0p35 is drawn, not {entry}")
-    if length % (5 * segments):
-        raise LayoutError(f"{name}: {entry['l']} um does not split into {segments} segments on "
-                          "the 5 nm grid")
+    if topology.AMPLIFIER_RESISTORS.get(name, topology.REGULATOR_RESISTORS.get(name))[1] != "VSS":
+        raise LayoutError(f"{name}: the drawn resistor needs its bottom end on VSS")
     body = layout.create_cell(name + "_body")
-    size = dict(width=RESISTOR_WIDTH, segment=length / segments / 1000, segments=segments)
-    drawn = divider.draw_string(layout, body, size, labels=False)
+    drawn = divider.draw_single(layout, body, RESISTOR_WIDTH, entry["l"])
     ring = drawn["ring"]
 
     # ring to VSS at the corner that faces right once turned
     draw = Drawing(layout, body)
-    draw.cut_line("via", ring[0] + 40, ring[1] + 40, ring[0] + 300, ring[1] + 300)
-    corner = draw.box("met2", ring[0] - 20, ring[1], ring[0] + 360, ring[1] + 360)
+    draw.cut_line("via", ring[0] + 40, ring[3] - 300, ring[0] + 300, ring[3] - 40)
+    corner = draw.box("met2", ring[0] - 20, ring[3] - 360, ring[0] + 360, ring[3])
 
     cell = layout.create_cell(name)
-    turn = db.Trans(db.Trans.R90, 0, 0)
+    turn = db.Trans(db.Trans.R270, 0, 0)
     cell.insert(db.CellInstArray(body.cell_index(), turn))
-    exits = [Exit("VSS", "met2", _turned(corner, turn))]
-    for port, net in ends.items():
-        exits.append(Exit(net, "met2", _turned(drawn["stubs"][port], turn)))
+    exits = [Exit("VSS", "met2", _turned(corner, turn)),
+             Exit(top_net, "met2", _turned(drawn["top"], turn))]
     return Block(cell, exits)
 
 
@@ -249,8 +247,8 @@ def build(table):
 
     # blocks of the left column: the amplifier stack, then the booster capacitor
     stack = [row_block(layout, table, members) for members in ROWS]
-    stack.insert(0, resistor_block(layout, table, "bias_resistor", {"TOP": "rb", "BOT": "VSS"}))
-    stack.insert(0, resistor_block(layout, table, "string", {"TOP": "VOUT", "BOT": "VSS"}))
+    stack.insert(0, resistor_block(layout, table, "bias_resistor", "rb"))
+    stack.insert(0, resistor_block(layout, table, "string", "VOUT"))
     booster, _, _ = capacitor_block(layout, table, "booster", "array",
                                     CAPACITOR_ARRAYS["booster"][0], "sb", "SENSE")
 

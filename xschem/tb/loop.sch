@@ -31,14 +31,6 @@ C {devices/lab_pin.sym} 300 230 0 0 {name=l17 sig_type=std_logic lab=SENSE}
 C {devices/code_shown.sym} -400 300 0 0 {name=control only_toplevel=false value="
 * the load tapers below 0.6 V so that no solution far below ground can carry it
 .param iload=0 cload=1f
-* The string's res_xhigh_po model also allows a solution near -17 V, which the
-* operating point found on the extracted netlist at ss, 125 C, 1.95 V with no load
-* and at ff, -40 C, 1.5 V with 0.1 mA. A bench diode with no capacitance and 1e-18 A
-* of saturation current holds VOUT above -0.6 V, which rules that solution out and
-* leaves the regulator's own operating point alone.
-.nodeset v(VOUT)=1.2 v(SENSE)=1.2
-Dguard 0 VOUT guard
-.model guard D(IS=1e-18 CJO=0 N=1)
 .control
 set num_threads=1
 foreach capacitance 1f 100p
@@ -59,11 +51,28 @@ foreach capacitance 1f 100p
     end
     alterparam iload = $load
     alterparam cload = $capacitance
-    reset
-    op
-    let level = v(vout)
-    if level < 0.6 | level > 2
-      echo operating point off the rails at load $load
+    * The string's res_xhigh_po model allows operating points far off the rails
+    * (VOUT near -17 V on the schematic, from -65 to 2.6 V on the extracted
+    * netlist), and both ngspice's iterations and its power-up transient reached
+    * one at some corner. Each is tried in turn, and the ac runs keep the first
+    * that regulates, since they repeat its search.
+    let level = 0
+    * search 1 iterates from a guess, search 2 runs the power-up transient
+    foreach search 1 2
+      reset
+      if $search = 1
+        optran 1 1 1 100n 10u 0
+      else
+        optran 0 0 0 50n 60u 20u
+      end
+      op
+      let level = v(vout)
+      if level > 1.1 & level < 1.3
+        break
+      end
+      echo no regulating operating point by search $search at load $load with VOUT $&level
+    end
+    if level < 1.1 | level > 1.3
       let stop = operating_point_off_the_rails
     end
     alter vin ac = 0

@@ -94,30 +94,7 @@ def draw_string(layout, cell, size, labels=True):
     draw = Drawing(layout, cell)
     width, length = nm(size["width"]), nm(size["segment"])
     ends = heads(size["segments"])
-    pitch = width + SPACE
-    columns = len(ends) + 2
-
-    # bodies, dummies at both ends
-    head_box = [_body(draw, k * pitch, width, length) for k in range(columns)]
-    right = (columns - 1) * pitch + width
-    draw.box("urpm", -URPM_MARGIN, -HEAD - URPM_MARGIN, right + URPM_MARGIN,
-             length + HEAD + URPM_MARGIN)
-    draw.box("npc", -NPC_MARGIN, -HEAD - NPC_MARGIN, right + NPC_MARGIN,
-             length + HEAD + NPC_MARGIN)
-
-    # ring
-    ix0, iy0 = -RING_MARGIN, -HEAD - RING_MARGIN
-    ix1, iy1 = right + RING_MARGIN, length + HEAD + RING_MARGIN
-    ring = guard_ring(draw, "p", ix0, iy0, ix1, iy1)
-
-    # Fill the ring with psdm, so that the implant of the heads merges with the
-    # ring's instead of standing closer than psdm.1 to it.
-    draw.box("psdm", ix0, iy0, ix1, iy1)
-
-    # dummies to the ring
-    for column, edge in ((0, ring[0]), (columns - 1, ring[2])):
-        for hx0, hy0, hx1, hy1 in head_box[column]:
-            draw.box("met1", edge, hy0, hx1 if column == 0 else hx0, hy1)
+    head_box, ring, (iy0, iy1) = _framed(draw, width, length, len(ends))
 
     # joints and ports on met2 stubs across the ring
     # Each stub lands on one via over the middle of its jumper, so that a break in
@@ -139,6 +116,61 @@ def draw_string(layout, cell, size, labels=True):
     if labels:
         draw.label("met1", "VSS", ring[0] + RING_WIDTH // 2, (iy0 + iy1) // 2)
     return {"stubs": stubs, "ring": ring}
+
+
+def _framed(draw, width, length, bodies):
+    """Bodies with a dummy at each end, their implants and ring, the dummies tied to it.
+
+    Returns the head boxes of every column, the ring and the inner edges of the
+    ring below and above the bodies.
+    """
+    pitch = width + SPACE
+    columns = bodies + 2
+    head_box = [_body(draw, k * pitch, width, length) for k in range(columns)]
+    right = (columns - 1) * pitch + width
+    draw.box("urpm", -URPM_MARGIN, -HEAD - URPM_MARGIN, right + URPM_MARGIN,
+             length + HEAD + URPM_MARGIN)
+    draw.box("npc", -NPC_MARGIN, -HEAD - NPC_MARGIN, right + NPC_MARGIN,
+             length + HEAD + NPC_MARGIN)
+
+    # ring
+    ix0, iy0 = -RING_MARGIN, -HEAD - RING_MARGIN
+    ix1, iy1 = right + RING_MARGIN, length + HEAD + RING_MARGIN
+    ring = guard_ring(draw, "p", ix0, iy0, ix1, iy1)
+
+    # Fill the ring with psdm, so that the implant of the heads merges with the
+    # ring's instead of standing closer than psdm.1 to it.
+    draw.box("psdm", ix0, iy0, ix1, iy1)
+
+    # dummies to the ring
+    for column, edge in ((0, ring[0]), (columns - 1, ring[2])):
+        for hx0, hy0, hx1, hy1 in head_box[column]:
+            draw.box("met1", edge, hy0, hx1 if column == 0 else hx0, hy1)
+    return head_box, ring, (iy0, iy1)
+
+
+def draw_single(layout, cell, width_um, length_um):
+    """One resistor body between dummies, its bottom end tied to the ring.
+
+    The top end leaves on a met2 stub across the ring. Returns the stub and
+    the ring in nm.
+    """
+    draw = Drawing(layout, cell)
+    width, length = nm(width_um), nm(length_um)
+    model(width_um)
+    head_box, ring, _ = _framed(draw, width, length, 1)
+    bottom, top = head_box[1]
+
+    # bottom end to the ring on met1
+    draw.box("met1", bottom[0], ring[1], bottom[2], bottom[3])
+
+    # top end out on a via and a met2 stub
+    draw.box("met1", *top)
+    px0 = snap((top[0] + top[2] - PAD) / 2)
+    py0 = top[3] - PAD
+    draw.cut_line("via", px0 + 85, py0 + 85, px0 + PAD - 85, py0 + PAD - 85)
+    stub = draw.box("met2", px0, py0, px0 + PAD, ring[3])
+    return {"top": stub, "head": top, "ring": ring}
 
 
 def build(name, size):

@@ -1,0 +1,125 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from .extracted import NetlistError, extract, ports
+from .spice.library import SPICEINIT
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMIT_MV = 15.0
+PIECE = re.compile(r"^(?:xdut\.)?(vin|vout)(?:\.[tn]\d+)?$")
+
+# The load is drawn at the VOUT pin with SENSE on the same pin, as in the benches, and
+# the guard diode and nodeset keep the operating point off the string's spurious one.
+DECK = """* drop along VIN and VOUT at full load
+.lib {lib} {corner}
+.temp {temp}
+.include {netlist}
+Vin VIN 0 {vin}
+Vref VREF 0 1.2
+xdut VIN VOUT VOUT VREF 0 ldo
+Iload VOUT 0 {load}
+Dguard 0 VOUT guard
+.model guard D(IS=1e-18 CJO=0 N=1)
+.nodeset v(VOUT)=1.2
+.options klu
+.control
+op
+print all
+.endc
+.end
+"""
+
+
+class WiringError(ValueError):
+    pass
+
+
+def node_voltages(text):
+    """Voltages of the VIN and VOUT pins and their pieces from ngspice's 'print all'."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split("=")
+        if len(words) != 2:
+            continue
+        name = words[0].strip().lower()
+        if not PIECE.match(name):
+            continue
+        try:
+            found[name] = float(words[1])
+        except ValueError:
+            raise WiringError(f"unreadable voltage in {line!r}") from None
+    return found
+
+
+def drops(voltages):
+    """Largest drop in mV from the VIN pin into its net and from the VOUT net to its pin."""
+    result = {}
+    for net in ("vin", "vout"):
+        pin = voltages.get(net)
+        if pin is None:
+            raise WiringError(f"no voltage for the {net.upper()} pin")
+        pieces = [v for k, v in voltages.items() if k.startswith(f"xdut.{net}.")]
+        if not pieces:
+            raise WiringError(f"no extracted piece of {net.upper()}: the netlist has no wiring "
+                              "resistance on it")
+        if net == "vin":
+            result[net] = 1e3 * max(pin - v for v in pieces)
+        else:
+            result[net] = 1e3 * max(abs(v - pin) for v in pieces)
+    return result
+
+
+def measure(gds, corner="tt", temp=27, vin=1.5, load="10m", work=None):
+    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / \
+        "sky130.lib.spice"
+    schematic = ROOT / "build" / "netlist" / "ldo.spice"
+    order = ports(schematic.read_text(), "ldo") if schematic.is_file() else \
+        ["VIN", "VOUT", "SENSE", "VREF", "VSS"]
+    with tempfile.TemporaryDirectory() as scratch:
+        folder = Path(work or scratch)
+        folder.mkdir(parents=True, exist_ok=True)
+        raw = extract(gds, "ldo", folder, mode="rc")
+        found = ports(raw, "ldo_flat")
+        if sorted(found) != sorted(order):
+            raise WiringError(f"extracted ports {found} differ from {order}")
+        netlist = folder / "ldo.rc.spice"
+        netlist.write_text(raw.replace(f".subckt ldo_flat {' '.join(found)}",
+                                       f".subckt ldo {' '.join(order)}"))
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        deck = folder / "drop.cir"
+        deck.write_text(DECK.format(lib=lib, corner=corner, temp=temp, netlist=netlist, vin=vin,
+                                    load=load))
+        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
+                             text=True, timeout=1800)
+        if run.returncode != 0 or "error" in run.stdout.lower().replace("reltol", ""):
+            raise WiringError(f"ngspice failed on {deck}: {run.stdout[-600:]}{run.stderr[-300:]}")
+        return drops(node_voltages(run.stdout))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m jurycell.wiring")
+    parser.add_argument("gds")
+    parser.add_argument("--work", help="folder to keep the netlist, deck and log in")
+    args = parser.parse_args(argv)
+    try:
+        result = measure(args.gds, work=args.work)
+    except (WiringError, NetlistError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"wiring: error: {error}", file=sys.stderr)
+        return 2
+    print(f"vin_drop_mv = {result['vin']:.2f}")
+    print(f"vout_drop_mv = {result['vout']:.2f}")
+    worst = max(result.values())
+    if worst > LIMIT_MV:
+        print(f"wiring: FAIL, {worst:.2f} mV over {LIMIT_MV} mV at 10 mA")
+        return 1
+    print(f"wiring: pass, at most {worst:.2f} mV at 10 mA")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,94 @@
+# Regulator layout
+
+The top cell `ldo` is drawn by `python -m jurycell.layout.ldo` (called by `make layout`) from the sizing table `design/ldo.sizes.json` and the device list of `jurycell.regulator`, so the layout, the schematic and the plan always hold the same sizes. It is built only from the project's primitives: the ABBA pair and matched mirror generators for the amplifier, the pass-device array, the MiM arrays for CC, C_OUT and the booster capacitor, the res_xhigh_po body of the divider family for the string and the bias resistor, and a closed tap ring around every row, array and resistor. There is one ground, VSS, which every p-tap ring and the substrate share.
+
+## Floorplan
+
+A vertical channel of met3 trunks, one per net, runs between two columns of blocks. Every block brings its nets out to the channel edge, on met2 from the left and on met4 from the right, and drops a via onto its own trunk. Nets whose spans do not overlap share a track.
+
+| column | blocks, bottom to top |
+| --- | --- |
+| left | string, bias resistor, the 15 amplifier rows, and the booster capacitor below them |
+| right | CC, the two C_OUT arrays, and the pass device at the top |
+
+A met4 spine, 6 um wide, joins the pass device's drain collector to the top plates of both C_OUT arrays outside the channel, so that C_OUT reaches the load point without passing through a trunk. The booster capacitor is moved down until none of its met4 exits shares a height with a met4 exit from the right column, since both cross the whole channel.
+
+## Amplifier rows
+
+Each row holds devices of one model, finger and source inside its own ring, with a met2 strap per drain net and one for the rail, and each gate bar brought out over the ring on met2. Units of two fingers share a drain and are spread so that every device's centroid lies at the middle of the row. A device with an odd finger count stands its single finger at one end of the row. The end dummy next to such a finger, and the end dummies of a row whose source is not the rail, are tied to their own diffusion, so that LVS drops them as shorted devices where the schematic has no dummy. The ring-and-dummy check (`python -m jurycell.layout.checks build/gds/ldo.gds ldo`) accepts an end gate that is on the ring net or shorted to the diffusion on both of its sides.
+
+| row | devices (fingers) | model, W / L um | source |
+| --- | --- | --- | --- |
+| 1 | bias_follower (2) | nfet_01v8, 5.86 / 1.2 | rb |
+| 2 | bias_master (3), tail (8), fold_bias (8), cascode_bias_sink (1), booster_sink (8) | nfet_01v8, 2.8 / 2.4 | VSS |
+| 3 | input_sense (4), input_reference (4), ABBA | nfet_01v8, 5.065 / 1.2 | tail |
+| 4 | mirror_diode (2), mirror_output (2) | nfet_01v8, 2.755 / 4.5 | VSS |
+| 5 | replica_upper (4) | nfet_01v8, 6.09 / 0.6 | xr |
+| 6 | detector (4) | nfet_01v8, 6.09 / 0.6 | sb |
+| 7 | replica_lower (16), detector_clamp (16) | nfet_01v8, 5.58 / 0.6 | VSS |
+| 8 | booster_diode (1), booster_output (16) | nfet_01v8, 1.28 / 0.6 | VSS |
+| 9 | floor_source (1), bias_diode (10), limit_source (29) | pfet_01v8, 4.435 / 0.6 | VIN |
+| 10 | load_sense (10) | pfet_01v8, 5.745 / 0.2 | cl |
+| 11 | fold_diode (8), fold_sense (8), fold_output (8), replica_source (4) | pfet_01v8, 3.355 / 2.4 | VIN |
+| 12 | cascode_sense (4) | pfet_01v8, 3.03 / 0.6 | f1 |
+| 13 | cascode_output (4) | pfet_01v8, 3.03 / 0.6 | f2 |
+| 14 | cascode_bias (1) | pfet_01v8, 2.385 / 9 | VIN |
+| 15 | detector_load (12), booster_copy (12) | pfet_01v8, 6.115 / 0.3 | VIN |
+
+## Passives and pass device
+
+| block | drawing |
+| --- | --- |
+| pass device | 20 segments of 20 fingers of 5.745 / 0.2 um in 4 columns, each segment in its n-tap ring; met3 source and drain buses per column, met4 collectors for source (VIN), drain (VOUT) and gate |
+| CC | one array of 5 x 2 units of 30 x 30 um, top plate on GATE, bottom plate on VOUT |
+| C_OUT | arrays of 6 x 2 and 5 x 2 units, top plates on VOUT, bottom plates on VSS |
+| booster capacitor | one array of 3 x 1 units, top plate on sb, bottom plate on SENSE |
+| string | one res_xhigh_po body of 0.35 x 10.88 um between two dummies, bottom end on the VSS ring |
+| bias resistor | one body of 0.35 x 80.07 um, drawn the same way |
+
+Each resistor is one body, as in the schematic. A first draw cut the string into four segments of 2.72 um and the bias resistor into six of 13.345 um. The kit's res_xhigh_po model lowers a body's resistance with the voltage across it, by a factor that grows as the body gets shorter, and the loop bench's operating point then found solutions with the string's inner nodes at +26, +50 and -1.3e15 V.
+
+## Ports
+
+Every port is labelled on metal in the top cell.
+
+| port | label | metal |
+| --- | --- | --- |
+| VIN | on the pass device's source collector | met4, 8 um wide |
+| VOUT | on the pass device's drain collector, where the load is taken | met4, 8 um wide |
+| SENSE | on its trunk, its own pin, tied to VOUT at the load by the user | met3 |
+| VREF | on its trunk | met3 |
+| VSS | on its trunk | met3 |
+
+## Supply and output drop
+
+`python -m jurycell.wiring build/gds/ldo.gds` (run by `make checks`) extracts the layout with Magic's wiring resistance at the full detail of the sign-off command's RC extraction, solves the operating point at tt, 27 C, VIN 1.5 V with 10 mA drawn at the VOUT pin, and reports the largest drop from the VIN pin to any piece of its net and from any piece of VOUT to its pin. The check fails above 15 mV.
+
+| figure | value |
+| --- | --- |
+| VIN pin to the farthest pass source | 4.79 mV |
+| VOUT pin to the farthest pass drain | 4.64 mV |
+
+These figures come from that command on this tree. A hand calculation in `tests/test_wiring.py` adds the source collector, the column's met3 bus, the segment's met2 strap, the column's vias and its p+ diffusion contacts (585 ohm each in the kit's Magic technology file, which gives 1.7 mV of the total) and gives 4.49 mV against the measured 4.79 mV.
+
+## Extraction for simulation
+
+The regulator is judged on `build/merged/ldo.spice`, which `python -m jurycell.extracted` (called by `make extracted`) writes from Magic's flat extraction of the layout with device and wiring capacitance (`magic/extract.tcl`, mode c). Fingers with the same nodes, model and size become one instance with m, with their junction areas and perimeters averaged per finger, and drain and source are put in name order first, since Magic may name either end of a finger its drain. The sign-off command checks that this netlist matches the schematic and holds at least half of its own extraction's capacitance, and runs every bench on it.
+
+Magic's extraction gives each of the 721 fingers its own instance, and with wiring resistance at the sign-off command's detail it adds 79,961 resistors on top. A 5 us start-up transient at tt took 9.9 s on the finger-by-finger C netlist and 6.1 s on the merged one in the same run, while other simulations shared the machine. An earlier draw of this layout, with the string in four segments and the machine otherwise idle, gave 0.8 s for the merged netlist, 9.2 s finger by finger, and 32 s with resistance and KLU (184 s without). The benches run some 9,500 us of transient over all corners and Monte Carlo samples (dc 230 us, step 145 us and start-up 31 us a corner, 50 us a sample). Wiring resistance therefore enters sign-off only through the drop check above, and the wiring's resistance in the transient and ac rows is not simulated. `tests/test_extracted.py` checks the merge with a second simulation: Magic's finger-by-finger netlist and the merged one give the same VOUT and supply current at 10 mA within 0.5 mV and 0.1%, once both are solved to tight tolerances.
+
+## Faults
+
+| fault | patch changes | caught by |
+| --- | --- | --- |
+| pass_half_width | 200 pass fingers, in the table and the schematic, so the layout has 10 segments | not caught, listed in `signoff/pending` |
+| comp_cap_quarter | CC units of 15 x 15 um | pm_no_load_cload_max |
+| mirror_missized | mirror_output at 8 fingers | vout_max |
+| divider_tap_open | the via between the string's top end and its met2 stub left out | lvs |
+| spacing_cut | a met1 square 0.10 um from the string's ring | drc (m1.2) |
+
+The string has no inner tap since it is one body, so divider_tap_open opens it at the tap where it meets VOUT.
+
+## Area
+
+The layout's bounding box is 321.7 x 285.0 um, 91,690 um2, against the stretch row's 80,000 um2. The capm of the 35 MiM units covers 31,500 um2 of it, and the widest C_OUT array sets the width of the right column.
