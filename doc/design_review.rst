@@ -38,7 +38,8 @@ Findings on the plan
        and 25.6 uA at worst). The folding sources carry the full tail current,
        so the output reaches the no-load level. The table of pass current
        against gate level and the res-high point are in the amplifier benches'
-       DR1 section. Extraction open.
+       DR1 section. The same rows on the extracted netlist give 1.2037 V and
+       25.6 uA.
    * - DR2
      - A 0.1 to 10 mA load step in 100 ns at ff, 125 C, VIN 1.95 V needs the
        gate to fall 0.40 V. A folded cascode sinks no more than its folding
@@ -54,7 +55,8 @@ Findings on the plan
      - The two-node model (``jurycell.sizing.step_model``, compared with a
        transistor-level deck within 4.1%), and rows undershoot and
        undershoot_cload_max on the schematic. They miss at ss_hot, VIN 1.5 V
-       with 206.0 and 200.7 mV and stay pending. Extraction open.
+       with 206.0 and 200.7 mV, and with 229.7 and 232.9 mV on the extracted
+       netlist, and stay pending.
    * - DR3
      - pm_light at ff, 125 C, VIN 1.95 V. The pass device gives 1.4 to
        1.8 mS at 0.1 mA instead of the 3 mS assumed, and the p2 expression
@@ -77,8 +79,8 @@ Findings on the plan
        Tian probe, and a user ties it to VOUT at the load.
      - The loop bench closes SENSE on VOUT through the Tian probe and runs on
        the schematic, where a loop broken at SENSE agrees within 0.5 deg
-       (``tests/test_ldo_benches.py``). The run on the extracted netlist is
-       open.
+       (``tests/test_ldo_benches.py``). On the extracted netlist the margins
+       are 81.2 and 88.3 deg at worst and gain_heavy 75.9 dB.
    * - DR5
      - The widest pfet_01v8 bin at L = 0.18 um ends at 1010 um, and ngspice
        finds no model at 1020 um. A single wide device and 5 um fingers also

@@ -90,7 +90,9 @@ def merge(text, cell, order):
     """The flat subcircuit of a Magic netlist with parallel devices on one line each.
 
     Devices with the same nodes, model and sizes become one instance with m,
-    their junction areas and perimeters averaged per finger. The subcircuit is
+    their junction areas and perimeters averaged per finger. The kit's models
+    scale their mismatch by mult, so mult is set to m as well, and the merged
+    instance keeps the averaging of its fingers' mismatch. The subcircuit is
     renamed to cell with the ports in the given order.
     """
     lines = logical_lines(text)
@@ -116,7 +118,7 @@ def merge(text, cell, order):
         if first == "X":
             nodes, model, params = _device(words)
             nodes, params = _canonical(nodes, model, params)
-            sizes = tuple((k, v) for k, v in params.items() if k not in SUMMED + ("m",))
+            sizes = tuple((k, v) for k, v in params.items() if k not in SUMMED + ("m", "mult"))
             key = (nodes, model, sizes)
             groups.setdefault(key, []).append(params)
         elif first == "C":
@@ -140,7 +142,7 @@ def merge(text, cell, order):
             if key in members[0]:
                 total = sum(_number(p[key]) * _number(p.get("m", "1")) for p in members)
                 words.append(f"{key}={total / count:.6g}")
-        words.append(f"m={count}")
+        words += [f"mult={count}", f"m={count}"]
         out.append(" ".join(words))
     for k, (a, b, value) in enumerate(capacitors):
         out.append(f"C{k} {a} {b} {value}")

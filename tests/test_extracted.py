@@ -35,12 +35,12 @@ def test_parallel_fingers_merge_with_averaged_junctions():
     assert len(fets) == 2
     narrow = next(line for line in fets if "w=1 " in line)
     assert narrow.split()[1:5] == ["A", "G", "B", "VSS"]
-    assert "m=3" in narrow
+    assert narrow.endswith("mult=3 m=3")
     # drain areas 0.3, 0.3 (X1 swapped) and 0.1 average to 0.2333
     assert "ad=0.233333" in narrow and "as=0.366667" in narrow
     assert "pd=2.13333" in narrow and "ps=2.66667" in narrow
     caps = [line for line in out if "cap_mim" in line]
-    assert len(caps) == 1 and caps[0].endswith("m=2")
+    assert len(caps) == 1 and caps[0].endswith("mult=2 m=2")
     assert "C0 G VSS 1.5f" in out and "C1 A B 0.25f" in out
     assert out[-1] == ".ends"
 
@@ -51,7 +51,7 @@ def test_exchanged_ends_merge_in_either_order(first, second):
             f"X0 {first} VSS sky130_fd_pr__nfet_01v8 ad=1 as=2 pd=3 ps=4 w=1 l=1\n"
             f"X1 {second} VSS sky130_fd_pr__nfet_01v8 ad=2 as=1 pd=4 ps=3 w=1 l=1\n.ends\n")
     out = [line for line in lines(merge(text, "c", ["A", "B", "VSS"])) if "nfet" in line]
-    assert len(out) == 1 and out[0].split()[1:4] == ["A", "G", "B"] and "m=2" in out[0]
+    assert len(out) == 1 and out[0].split()[1:4] == ["A", "G", "B"] and "mult=2 m=2" in out[0]
     # the finger named A to B keeps its own junctions, the other is swapped onto them
     want = ("ad=1 as=2 pd=3 ps=4" if first == "A G B" else "ad=2 as=1 pd=4 ps=3")
     assert want in out[0]
@@ -61,7 +61,7 @@ def test_existing_multiplier_is_kept():
     text = (".subckt c A VSS\nX0 A VSS sky130_fd_pr__cap_mim_m3_1 l=30 w=30 m=3\n"
             "X1 A VSS sky130_fd_pr__cap_mim_m3_1 l=30 w=30\n.ends\n")
     out = lines(merge(text, "c", ["A", "VSS"]))
-    assert out[1].endswith("m=4")
+    assert out[1].endswith("mult=4 m=4")
 
 
 def test_port_order_from_the_schematic():

@@ -5,11 +5,11 @@
 
 The first command installs the pinned Python packages and builds every layout, schematic netlist and testbench into `build/`. The second runs the tests.
 
-jurycell-ldo is a library of SKY130 analog layout primitives drawn with klayout.db from the project's own device generators, a set of fixed-point sizing operators that size transistors by simulation, and a capless LDO (VIN 1.5 to 1.95 V, VOUT 1.2 V, 0 to 10 mA) built from them. This release holds the device generators, the six primitive families at three sizes each, the sizing engine with its operators OPW, OPVG and OPVGD ([doc/sizing.md](doc/sizing.md)), and the regulator's design plan, schematic and testbenches, signed off on the schematic ([doc/ldo_design.md](doc/ldo_design.md)). The regulator's layout follows, and every item not built or not met yet is listed in `signoff/pending`.
+jurycell-ldo is a library of SKY130 analog layout primitives drawn with klayout.db from the project's own device generators, a set of fixed-point sizing operators that size transistors by simulation, and a capless LDO (VIN 1.5 to 1.95 V, VOUT 1.2 V, 0 to 10 mA) built from them. This release holds the device generators, the six primitive families at three sizes each, the sizing engine with its operators OPW, OPVG and OPVGD ([doc/sizing.md](doc/sizing.md)), and the regulator's design plan, schematic, testbenches and layout ([doc/ldo_design.md](doc/ldo_design.md), [doc/ldo_layout.md](doc/ldo_layout.md)), judged on its extracted netlist. Every item not built or not met yet is listed in `signoff/pending`.
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the build machine. It runs the kit's DRC (KLayout deck and Magic), LVS by netgen on Magic's extraction, RC extraction and the project's testbenches on the extracted netlists at every corner of the specification. `make signoff` runs it on each configuration in `signoff/`: `primitives.toml` for the 18 primitive cells and `ldo.toml` for the regulator. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in `signoff/pending`, and is not signed off.
+The project needs the sign-off command `signoff`, which is installed on the build machine. It runs the kit's DRC (KLayout deck and Magic), LVS by netgen on Magic's extraction, RC extraction and the project's testbenches on the extracted netlists at every corner of the specification. `make signoff` runs it on each configuration in `signoff/`: `primitives.toml` for the 18 primitive cells and `ldo.toml` for the regulator. The regulator's benches run on `build/merged/ldo.spice`, the project's C extraction with parallel fingers merged (`make extracted`), and `make checks` runs the ring-and-dummy check on every transistor cell and on `ldo`, and the check of the VIN and VOUT drop at 10 mA on an extraction with wiring resistance (`python -m jurycell.wiring`). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in `signoff/pending`, and is not signed off.
 
 The limits are copied unchanged from the project's locked specification into `signoff/*.limits.toml` and must not be edited.
 
@@ -20,7 +20,7 @@ The limits are copied unchanged from the project's locked specification into `si
 | klayout.db (Python) | layout generators |
 | xschem with the kit's xschemrc | schematics, symbols, testbenches and their netlists |
 | ngspice with the kit's `sky130.lib.spice` | simulation |
-| Magic, netgen, KLayout | DRC, extraction and LVS, through `signoff` |
+| Magic, netgen, KLayout | DRC, extraction and LVS, through `signoff`; Magic also for the project's extractions (`magic/extract.tcl`) |
 
 The Python packages are pinned in `pyproject.toml` (numpy, scipy, klayout, gdstk, jinja2, spicelib, pytest). Every package named in the requirements is served here, so none is replaced.
 

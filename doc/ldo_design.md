@@ -44,30 +44,33 @@ The plan is evaluated at ss, -40 C, VIN 1.5 V and 10 mA, the worst corner for he
 
 Every length lies inside one of the kit's model bins. The bins of both transistors meet at L = 0.15, 0.18, 0.25, 0.5, 1, 2, 4 and 8 um, and on such an edge ngspice takes either bin depending on how the length was written. A pass finger at L = 0.18 um carried 31% more current with its size given as parameters than as literals in the kit's HSPICE compatibility mode (the deck `tests/cases/bin_edge/literal_and_parameter.cir`). The operators therefore refuse a length on an edge.
 
-## Results on the schematic
+## Results after extraction
 
-`signoff run signoff/ldo.toml` holds the schematic to every row while `ldo` has no layout. The figures below come from that run on this tree, at the seven corners of the specification with VIN 1.5 and 1.95 V where the row asks for both. Targets are the plan's: 55 deg of margin, 150 mV of undershoot and VOUT within 2%.
+`signoff run signoff/ldo.toml` judges every row on the merged C extraction of the layout ([ldo_layout.md](ldo_layout.md)) at the seven corners of the specification, with VIN 1.5 and 1.95 V where the row asks for both. The figures below come from that run on this tree, next to the schematic's from the run before the layout. Targets are the plan's: 55 deg of margin, 150 mV of undershoot and VOUT within 2%.
 
-| row | limit | worst | where | target |
-| --- | --- | --- | --- | --- |
-| vout_min | 1.164 V | 1.1991 V | ss_cold, 1.5 V | met |
-| vout_max | 1.236 V | 1.2037 V | ff_hot, 1.95 V | met |
-| iq | 60 uA | 25.6 uA | ff_hot, 1.95 V | |
-| pm_light | 45 deg | 81.9 deg | ff_hot, 1.5 V | met |
-| pm_heavy | 45 deg | 88.8 deg | ss_cold, 1.5 V | met |
-| gain_heavy | 40 dB | 75.9 dB | ff_hot | |
-| undershoot | 200 mV | 206.0 mV | ss_hot, 1.5 V | missed |
-| mc_yield | 0.95 | 1.0 | ss_cold and ss_hot | |
-| pm_no_load | 45 deg | 73.1 deg | ff_cold, 1.95 V | met |
-| pm_no_load_cload_max | 45 deg | 56.7 deg | ff_cold, 1.95 V | met |
-| pm_light_cload_max | 45 deg | 72.2 deg | ff_hot, 1.95 V | met |
-| pm_heavy_cload_max | 45 deg | 88.6 deg | ss_hot, 1.95 V | met |
-| undershoot_cload_max | 200 mV | 200.7 mV | ss_hot, 1.5 V | missed |
-| settling_no_load | 5 us | 1.06 us | ss_cold, 1.5 V | |
-| psrr_1k (stretch) | 40 dB | 49.7 dB | ss_hot, 1.95 V | |
-| startup (stretch) | 20 us | 9.96 us | ss_cold | |
+| row | limit | extracted, worst | where | schematic, worst | target |
+| --- | --- | --- | --- | --- | --- |
+| vout_min | 1.164 V | 1.1991 V | ss_cold, 1.5 V | 1.1991 V | met |
+| vout_max | 1.236 V | 1.2037 V | ff_hot, 1.95 V | 1.2037 V | met |
+| iq | 60 uA | 25.6 uA | ff_hot, 1.95 V | 25.6 uA | |
+| pm_light | 45 deg | 81.2 deg | ff_hot, 1.5 V | 81.9 deg | met |
+| pm_heavy | 45 deg | 88.3 deg | ss_cold, 1.5 V | 88.8 deg | met |
+| gain_heavy | 40 dB | 75.9 dB | ff_hot | 75.9 dB | |
+| undershoot | 200 mV | 229.7 mV | ss_hot, 1.5 V | 206.0 mV | missed |
+| mc_yield | 0.95 | 1.0 | ss_cold and ss_hot | 1.0 | |
+| pm_no_load | 45 deg | 72.4 deg | ff_cold, 1.95 V | 73.1 deg | met |
+| pm_no_load_cload_max | 45 deg | 56.2 deg | ff_cold, 1.95 V | 56.7 deg | met |
+| pm_light_cload_max | 45 deg | 71.6 deg | ff_hot, 1.5 V | 72.2 deg | met |
+| pm_heavy_cload_max | 45 deg | 88.1 deg | tt, 1.5 V | 88.6 deg | met |
+| undershoot_cload_max | 200 mV | 232.9 mV | ss_hot, 1.5 V | 200.7 mV | missed |
+| settling_no_load | 5 us | 1.08 us | ss_cold, 1.5 V | 1.06 us | |
+| psrr_1k (stretch) | 40 dB | 49.6 dB | ss_hot, 1.95 V | 49.7 dB | |
+| startup (stretch) | 20 us | 10.0 us | ss_cold | 9.96 us | |
+| area (stretch) | 80,000 um2 | 91,690 um2 | | | missed |
 
-The undershoot rows miss by 6.0 and 0.7 mV at ss, 125 C and VIN 1.5 V, and they stay listed in `signoff/pending`. At 125 C the detector's exponential is weakest and the pass device starts from weak inversion at 0.1 mA, so VOUT reaches its minimum some 20 ns into the ramp, before the booster's mirror has charged. Changes of the booster's capacitor (4 units), gain (24 fingers) and replica current (6 fingers, sink 12) in the sign-off decks of ss_hot, tt_hot and ff_hot at 1.95 V and ss_cold moved the worst figure by at most 5% either way and made other corners worse, so a larger change of the booster is needed. The two-node load-step model of [step_model.md](step_model.md), fed with gm_ea, the sink limit and the detector's rest current from the schematic at each corner (`python -m jurycell.sizing.step_model design`), gives 93 to 154 mV where the schematic gives 160 to 206 mV at the same four cases. It is optimistic at every corner, by a factor of about 2 at ss, -40 C, because it has no charging delay of the booster's mirror node, no pole of the PMOS copy and no clamp capacitance on the detector's source. The model therefore sized the booster's topology, and the schematic's step bench sets its figures.
+Extraction costs the undershoot rows 24 and 32 mV, and the margins less than 1 deg. The undershoot rows missed on the schematic already, by 6.0 and 0.7 mV, and stay listed in `signoff/pending` with the extracted figures. The notes below were written from the schematic's runs.
+
+On the schematic the undershoot rows missed by 6.0 and 0.7 mV at ss, 125 C and VIN 1.5 V. At 125 C the detector's exponential is weakest and the pass device starts from weak inversion at 0.1 mA, so VOUT reaches its minimum some 20 ns into the ramp, before the booster's mirror has charged. Changes of the booster's capacitor (4 units), gain (24 fingers) and replica current (6 fingers, sink 12) in the sign-off decks of ss_hot, tt_hot and ff_hot at 1.95 V and ss_cold moved the worst figure by at most 5% either way and made other corners worse, so a larger change of the booster is needed. The two-node load-step model of [step_model.md](step_model.md), fed with gm_ea, the sink limit and the detector's rest current from the schematic at each corner (`python -m jurycell.sizing.step_model design`), gives 93 to 154 mV where the schematic gives 160 to 206 mV at the same four cases. It is optimistic at every corner, by a factor of about 2 at ss, -40 C, because it has no charging delay of the booster's mirror node, no pole of the PMOS copy and no clamp capacitance on the detector's source. The model therefore sized the booster's topology, and the schematic's step bench sets its figures.
 
 The Monte Carlo spread of VOUT was 4.6 mV (one sigma) at no load and 3.9 mV at 10 mA at ss, -40 C, VIN 1.5 V (`signoff sim signoff/ldo.toml mc --schematic --corner ss_cold --samples 40`). The schematic netlist applies one finger's mismatch to each multi-finger device, so this spread is pessimistic (finding B3 of the review).
 
@@ -79,13 +82,17 @@ On 2026-12-25, `taskset -c 0,1 signoff run signoff/ldo.toml` on this tree, with 
 
 ## Faults
 
+Each fault is a patch under `tests/faults`, planted by the sign-off command in a copy of the project and built there with `make`. The sizing faults change the table and the schematics, and the layout follows the table.
+
 | fault | patch changes | caught by | figure |
 | --- | --- | --- | --- |
-| mirror_missized | mirror_output at 8 fingers instead of 2 | vout_max on the schematic | 1.245 to 1.282 V |
-| comp_cap_quarter | compensation units of 15 x 15 um instead of 30 x 30 um | pm_no_load_cload_max on the schematic | 30.7 deg |
+| mirror_missized | mirror_output at 8 fingers instead of 2 | vout_max | 1.245 to 1.282 V |
+| comp_cap_quarter | compensation units of 15 x 15 um instead of 30 x 30 um | pm_no_load_cload_max | 29.8 to 36.4 deg |
 | pass_half_width | 200 pass fingers instead of 400 | not caught | gain_heavy stays 69.4 dB |
+| divider_tap_open | the via at the string's top tap left out | lvs | the string's end is open |
+| spacing_cut | a met1 square 0.10 um from the string's ring | drc | m1.2 |
 
-At a quarter of CC the margin at 0.1 mA keeps 64.2 deg, so pm_light, which the plan names for this fault, cannot catch it, and the fault names the margin at no load with 100 pF instead. The pass_half_width fault is a listed miss. The amplifier keeps its gain down to a gate level of about 0.25 V, so the half-width gate stays in the gain window, and catching it would need a weaker amplifier.
+At a quarter of CC the margin at 0.1 mA kept 64.2 deg on the schematic, so pm_light, which the plan names for this fault, cannot catch it, and the fault names the margin at no load with 100 pF instead. The pass_half_width fault is a listed miss. The amplifier keeps its gain down to a gate level of about 0.25 V, so the half-width gate stays in the gain window, and catching it would need a weaker amplifier.
 
 ## Review of the booster
 
@@ -95,4 +102,4 @@ The dead zone had a review round of its own, recorded in the design review's sec
 
 Every ngspice run of the project sets `ngbehavior=hsa`, the compatibility mode that the kit's own spinit asserts and that the sign-off command uses. Before the lengths moved off the bin edges, runs without it took other bins than sign-off did, with currents up to 31% apart (the bin-edge deck above).
 
-The kit's res_xhigh_po body has a voltage coefficient that turns its resistance negative some 140 V across the body. The regulator therefore has a second DC solution with VOUT near -17 V and the string's inner nodes near +60 and -80 V, and ngspice's op reached it at a few loads, corners and mismatch samples. `.nodeset`, `rshunt` and gmin settings only moved the failures. The dc, step and mc benches therefore power the regulator up from zero, let it settle for about 30 us and change the load in the same transient, and every bench stops its run when an operating point lies outside 0.6 to 2 V on VOUT, so such a point can never count as a figure. The loop bench still needs operating points for its ac runs and keeps that check.
+The kit's res_xhigh_po body has a voltage coefficient that turns its resistance negative some 140 V across the body, and sooner on a short body. The regulator therefore has DC solutions far off the rails, with VOUT near -17 V on the schematic and from -65 to 2.6 V on extracted netlists, and ngspice's op reached them at some loads, corners and mismatch samples. `.nodeset`, `rshunt`, a clamp diode on VOUT and tighter tolerances only moved the failures. The dc, step and mc benches therefore power the regulator up from zero, let it settle for about 30 us and change the load in the same transient. The loop bench needs operating points for its ac runs. It takes the first of ngspice's iterations and a power-up transient of 60 us with the supplies ramped over 20 us (`optran`) that regulates, with VOUT between 1.1 and 1.3 V, and each alone failed somewhere in the runs on this tree: the iterations at ss, 125 C, VIN 1.5 V with 10 mA (VOUT -21.3 V), and the transient at tt, -40 C with 10 mA (VOUT -65.4 V). Every bench stops a run whose operating point lies off the rails, so such a point never counts as a figure.
