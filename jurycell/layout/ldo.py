@@ -12,37 +12,45 @@ from .primitives.guard_ring import RING_WIDTH
 from .rows import routed_row
 from .tech import snap
 
-# Rows of the amplifier from the bottom of the stack up. A row holds devices of
-# one model, finger and source; the input pair is drawn by the pair generator
-# and every other row by the mirror generator.
-ROWS = [
-    ["bias_follower"],
-    ["bias_master", "tail", "fold_bias", "cascode_bias_sink", "booster_sink"],
-    ["input_sense", "input_reference"],
-    ["mirror_diode", "mirror_output"],
-    ["replica_upper"],
-    ["detector"],
+# Blocks of the left column from the bottom of the stack up: amplifier rows, each of
+# devices of one model, finger and source, and the two resistors by name. The input
+# pair is drawn by the pair generator and every other row by the mirror generator.
+# The booster's rows stand next to each other and next to its capacitor below the
+# stack, because the wiring of sb, dd, bx and nb slowed the booster in a first draw.
+STACK = [
     ["replica_lower", "detector_clamp"],
+    ["detector"],
+    ["detector_load", "booster_copy"],
     ["booster_diode", "booster_output"],
-    ["floor_source", "bias_diode", "limit_source"],
+    ["bias_master", "tail", "fold_bias", "cascode_bias_sink", "booster_sink"],
     ["load_sense"],
+    ["floor_source", "bias_diode", "limit_source"],
+    ["bias_follower"],
+    "bias_resistor",
+    ["replica_upper"],
     ["fold_diode", "fold_sense", "fold_output", "replica_source"],
+    ["input_sense", "input_reference"],
     ["cascode_sense"],
     ["cascode_output"],
     ["cascode_bias"],
-    ["detector_load", "booster_copy"],
+    ["mirror_diode", "mirror_output"],
+    "string",
 ]
+ROWS = [entry for entry in STACK if not isinstance(entry, str)]
+RESISTOR_NETS = {"bias_resistor": "rb", "string": "VOUT"}
 PAIR = ("input_sense", "input_reference")
 
 RESISTOR_WIDTH = 0.35
 
-# C_OUT is split in two arrays, since 22 units have no shape that fits
-# beside the pass device; LVS joins the parallel units again.
+# C_OUT is split in two arrays, since 22 units have no shape that fits beside the
+# pass device, and LVS joins the parallel units again. The second array stands
+# without a ring over the amplifier's stack, which uses no metal above met2.
 CAPACITOR_ARRAYS = {
     "compensation": [(5, 2)],
-    "output": [(6, 2), (5, 2)],
+    "output": [(5, 2), (2, 6)],
     "booster": [(3, 1)],
 }
+OVER_STACK = 3000           # stack's right edge to the array over it, past capm.11
 PASS_FINGERS = 20           # fingers of one pass segment
 
 GAP = 3000                  # between blocks
@@ -169,15 +177,15 @@ def _turned(box, trans):
     return (b.left, b.bottom, b.right, b.top)
 
 
-def capacitor_block(layout, table, name, part, shape, top, bottom):
-    """One MiM array with its plates and ring brought out past the left of its ring."""
+def capacitor_block(layout, table, name, part, shape, top, bottom, ring=True):
+    """One MiM array with its plates, and its ring if it has one, brought out past its left."""
     entry = topology._entry(table, "capacitors", name, ("w", "l", "m"))
     cell = layout.create_cell(f"{name}_{part}")
     size = dict(unit=[entry["w"], entry["l"]], array=list(shape))
-    drawn = mimcap.draw_array(layout, cell, size, labels=False)
+    drawn = mimcap.draw_array(layout, cell, size, labels=False, ring=ring)
     draw = Drawing(layout, cell)
-    bus, sheet, ring = drawn["bus"], drawn["sheet"], drawn["ring"]
-    edge = ring[0] - EXIT
+    bus, sheet, outer = drawn["bus"], drawn["sheet"], drawn["ring"]
+    edge = (outer[0] if ring else sheet[0] - 800) - EXIT
     exits = [Exit(top, "met4", draw.box("met4", edge, bus[1], bus[0] + 10, bus[3]))]
 
     # bottom plate up to met4 at the middle of the sheet
@@ -188,11 +196,12 @@ def capacitor_block(layout, table, name, part, shape, top, bottom):
                                                 middle + 1000)))
 
     # ring to VSS outside the ring, clear of the bottom plate by capm.11
-    y0 = ring[1] + 2000
-    draw.box("met1", ring[0] - 1300, y0, ring[0] + RING_WIDTH, y0 + 800)
-    draw.via_stack("met1", "met4", ring[0] - 1300, y0, ring[0] - 500, y0 + 800)
-    exits.append(Exit("VSS", "met4", draw.box("met4", edge, y0, ring[0] - 500, y0 + 800)))
-    return Block(cell, exits), bus, ring
+    if ring:
+        y0 = outer[1] + 2000
+        draw.box("met1", outer[0] - 1300, y0, outer[0] + RING_WIDTH, y0 + 800)
+        draw.via_stack("met1", "met4", outer[0] - 1300, y0, outer[0] - 500, y0 + 800)
+        exits.append(Exit("VSS", "met4", draw.box("met4", edge, y0, outer[0] - 500, y0 + 800)))
+    return Block(cell, exits), bus, outer
 
 
 def pass_block(layout, table):
@@ -240,22 +249,38 @@ def tracks(spans):
     return chosen, len(ends)
 
 
+def clear_of(block, taken, bottom, step, lowest=None):
+    """The lowest corner from bottom, in steps, where no met4 exit of the block shares a height
+    with a met4 exit already taken, since both cross the whole channel."""
+    x0, y0, x1, y1 = bounds(block.cell)
+    while lowest is None or bottom >= lowest:
+        lift = bottom - y0
+        if not any(e.layer == "met4" and box[1] - TRACK_SPACE < e.box[3] + lift
+                   and e.box[1] + lift < box[3] + TRACK_SPACE
+                   for e in block.exits for box in taken):
+            return bottom
+        bottom += step
+    raise LayoutError(f"no height for {block.cell.name} clears the channel's met4 exits")
+
+
 def build(table):
     layout = new_layout()
     top = layout.create_cell("ldo")
     draw = Drawing(layout, top)
 
-    # blocks of the left column: the amplifier stack, then the booster capacitor
-    stack = [row_block(layout, table, members) for members in ROWS]
-    stack.insert(0, resistor_block(layout, table, "bias_resistor", "rb"))
-    stack.insert(0, resistor_block(layout, table, "string", "VOUT"))
+    # blocks of the left column: the amplifier stack, the booster capacitor below it
+    # and the second C_OUT array over it
+    stack = [resistor_block(layout, table, entry, RESISTOR_NETS[entry])
+             if isinstance(entry, str) else row_block(layout, table, entry)
+             for entry in STACK]
     booster, _, _ = capacitor_block(layout, table, "booster", "array",
                                     CAPACITOR_ARRAYS["booster"][0], "sb", "SENSE")
+    outputs = [capacitor_block(layout, table, "output", k, shape, "VOUT", "VSS", ring=k == 0)
+               for k, shape in enumerate(CAPACITOR_ARRAYS["output"])]
+    over, _, _ = outputs[1]
 
     # blocks of the right column: pass device, C_OUT, CC
     passing, collectors = pass_block(layout, table)
-    outputs = [capacitor_block(layout, table, "output", k, shape, "VOUT", "VSS")
-               for k, shape in enumerate(CAPACITOR_ARRAYS["output"])]
     compensation, _, _ = capacitor_block(layout, table, "compensation", "array",
                                          CAPACITOR_ARRAYS["compensation"][0], "GATE", "VOUT")
 
@@ -271,27 +296,25 @@ def build(table):
     # right column hangs from the top of the stack
     right = []
     y = stack_top
-    for block in [passing] + [o[0] for o in outputs] + [compensation]:
+    for block in [passing, outputs[0][0], compensation]:
         x0, y0, x1, y1 = bounds(block.cell)
         y -= y1 - y0
         placed, trans = place(top, block, 0, y)
         right.append((block, placed, trans))
         y -= GAP
-
-    # The booster's met4 exits cross the channel from the left, so it is moved
-    # down until none of them shares a height with a met4 exit from the right.
     taken = [e.box for _, placed, _ in right for e in placed if e.layer == "met4"]
+
+    # the booster capacitor moves down and the array over the stack up until clear
     x0, y0, x1, y1 = bounds(booster.cell)
-    bottom = -GAP - (y1 - y0)
-    while True:
-        lift = bottom - y0
-        if not any(e.layer == "met4" and box[1] - TRACK_SPACE < e.box[3] + lift
-                   and e.box[1] + lift < box[3] + TRACK_SPACE
-                   for e in booster.exits for box in taken):
-            break
-        bottom -= 500
+    bottom = clear_of(booster, taken, -GAP - (y1 - y0), -500)
     booster_exits, _ = place(top, booster, -(x1 - x0), bottom, mirror_x=True)
-    exits += booster_exits
+    x0, y0, x1, y1 = bounds(over.cell)
+    height = y1 - y0
+    bottom = clear_of(over, taken, 0, 500)
+    if bottom + height > stack_top:
+        raise LayoutError("the C_OUT array over the stack finds no clear height within it")
+    over_exits, _ = place(top, over, -OVER_STACK - (x1 - x0), bottom, mirror_x=True)
+    exits += booster_exits + over_exits
 
     # channel between the columns, every net on a met3 trunk
     spans = {}
@@ -301,7 +324,7 @@ def build(table):
     track_of, count = tracks(spans)
     channel = count * (TRACK + TRACK_SPACE) - TRACK_SPACE + 2 * CHANNEL_GAP
     shift = db.Trans(db.Trans.R0, channel, 0)
-    left_names = {b.cell.name for b in stack} | {booster.cell.name}
+    left_names = {b.cell.name for b in stack} | {booster.cell.name, over.cell.name}
     for inst in list(top.each_inst()):
         if inst.cell.name not in left_names:
             inst.transform(shift)
@@ -336,10 +359,9 @@ def build(table):
 
     # VOUT spine beside the pass device and C_OUT, so that C_OUT is close to the load
     pass_trans = shift * right[0][2]
-    edges = [_turned(collectors["D"], pass_trans)] + [
-        _turned(bus, shift * right[1 + k][2]) for k, (_, bus, _) in enumerate(outputs)]
-    spine_x0 = max(_turned(bounds(b.cell), right[k][2])[2] for k, b in
-                   enumerate([passing] + [o[0] for o in outputs])) + channel + GAP
+    edges = [_turned(collectors["D"], pass_trans), _turned(outputs[0][1], shift * right[1][2])]
+    spine_x0 = max(_turned(bounds(b.cell), right[k][2])[2]
+                   for k, b in enumerate([passing, outputs[0][0]])) + channel + GAP
     for x0, y0, x1, y1 in edges:
         draw.box("met4", x1 - 10, y0, spine_x0 + SPINE, y1)
     low = min(b[1] for b in edges)

@@ -47,11 +47,12 @@ def unit(draw, x0, y0, w, l):
     draw.cut_line("via3", left + inset, y0 + margin, right - inset, y0 + l - margin)
 
 
-def draw_array(layout, cell, size, labels=True):
+def draw_array(layout, cell, size, labels=True, ring=True):
     """Draw the array into cell and return its terminal boxes in nm.
 
     The boxes are the met4 bus on TOP, the met3 sheet on BOT and the outer
-    edge of the tap ring.
+    edge of the tap ring, which is None for an array drawn without its ring
+    over other devices.
     """
     w, l, columns, rows = check_size(size)
     draw = Drawing(layout, cell)
@@ -75,14 +76,17 @@ def draw_array(layout, cell, size, labels=True):
     bus = draw.box("met4", sheet[0], bus_y0, sheet[2], bus_y1)
 
     # tap ring
-    outer = guard_ring(draw, "p", sheet[0] - RING_MARGIN, sheet[1] - RING_MARGIN,
-                       sheet[2] + RING_MARGIN, bus_y1 + RING_MARGIN)
+    outer = None
+    if ring:
+        outer = guard_ring(draw, "p", sheet[0] - RING_MARGIN, sheet[1] - RING_MARGIN,
+                           sheet[2] + RING_MARGIN, bus_y1 + RING_MARGIN)
 
     # ports
     if labels:
         draw.label("met4", "TOP", (bus[0] + bus[2]) // 2, (bus[1] + bus[3]) // 2)
         draw.label("met3", "BOT", (sheet[0] + sheet[2]) // 2, -SHEET_MARGIN // 2)
-        draw.label("met1", "VSS", outer[0] + RING_WIDTH // 2, (outer[1] + outer[3]) // 2)
+        if outer:
+            draw.label("met1", "VSS", outer[0] + RING_WIDTH // 2, (outer[1] + outer[3]) // 2)
     return {"bus": bus, "sheet": sheet, "ring": outer}
 
 

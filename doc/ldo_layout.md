@@ -8,32 +8,36 @@ A vertical channel of met3 trunks, one per net, runs between two columns of bloc
 
 | column | blocks, bottom to top |
 | --- | --- |
-| left | string, bias resistor, the 15 amplifier rows, and the booster capacitor below them |
-| right | CC, the two C_OUT arrays, and the pass device at the top |
+| left | the booster capacitor, the amplifier rows and the two resistors in the order of the table below, and a C_OUT array of 2 x 6 units without a ring over the rows |
+| right | CC, a C_OUT array of 5 x 2 units and the pass device at the top |
 
-A met4 spine, 6 um wide, joins the pass device's drain collector to the top plates of both C_OUT arrays outside the channel, so that C_OUT reaches the load point without passing through a trunk. The booster capacitor is moved down until none of its met4 exits shares a height with a met4 exit from the right column, since both cross the whole channel.
+The rows use no metal above met2, so the second C_OUT array stands over them, its bottom plate on VSS, 3 um in from the channel so that its capm keeps capm.11's 1.34 um from the trunks. A met4 spine, 6 um wide, joins the pass device's drain collector to the top plate of the right C_OUT array outside the channel. The booster capacitor is moved down, and the array over the rows up, until none of their met4 exits shares a height with a met4 exit from the right column, since both cross the whole channel.
 
 ## Amplifier rows
 
 Each row holds devices of one model, finger and source inside its own ring, with a met2 strap per drain net and one for the rail, and each gate bar brought out over the ring on met2. Units of two fingers share a drain and are spread so that every device's centroid lies at the middle of the row. A device with an odd finger count stands its single finger at one end of the row. The end dummy next to such a finger, and the end dummies of a row whose source is not the rail, are tied to their own diffusion, so that LVS drops them as shorted devices where the schematic has no dummy. The ring-and-dummy check (`python -m jurycell.layout.checks build/gds/ldo.gds ldo`) accepts an end gate that is on the ring net or shorted to the diffusion on both of its sides.
 
-| row | devices (fingers) | model, W / L um | source |
+| block | devices (fingers) | model, W / L um | source |
 | --- | --- | --- | --- |
-| 1 | bias_follower (2) | nfet_01v8, 5.86 / 1.2 | rb |
-| 2 | bias_master (3), tail (8), fold_bias (8), cascode_bias_sink (1), booster_sink (8) | nfet_01v8, 2.8 / 2.4 | VSS |
-| 3 | input_sense (4), input_reference (4), ABBA | nfet_01v8, 5.065 / 1.2 | tail |
-| 4 | mirror_diode (2), mirror_output (2) | nfet_01v8, 2.755 / 4.5 | VSS |
-| 5 | replica_upper (4) | nfet_01v8, 6.09 / 0.6 | xr |
-| 6 | detector (4) | nfet_01v8, 6.09 / 0.6 | sb |
-| 7 | replica_lower (16), detector_clamp (16) | nfet_01v8, 5.58 / 0.6 | VSS |
-| 8 | booster_diode (1), booster_output (16) | nfet_01v8, 1.28 / 0.6 | VSS |
-| 9 | floor_source (1), bias_diode (10), limit_source (29) | pfet_01v8, 4.435 / 0.6 | VIN |
-| 10 | load_sense (10) | pfet_01v8, 5.745 / 0.2 | cl |
+| 1 | replica_lower (16), detector_clamp (16) | nfet_01v8, 5.58 / 0.6 | VSS |
+| 2 | detector (4) | nfet_01v8, 6.09 / 0.6 | sb |
+| 3 | detector_load (12), booster_copy (12) | pfet_01v8, 6.115 / 0.3 | VIN |
+| 4 | booster_diode (1), booster_output (16) | nfet_01v8, 1.28 / 0.6 | VSS |
+| 5 | bias_master (3), tail (8), fold_bias (8), cascode_bias_sink (1), booster_sink (8) | nfet_01v8, 2.8 / 2.4 | VSS |
+| 6 | load_sense (10) | pfet_01v8, 5.745 / 0.2 | cl |
+| 7 | floor_source (1), bias_diode (10), limit_source (29) | pfet_01v8, 4.435 / 0.6 | VIN |
+| 8 | bias_follower (2) | nfet_01v8, 5.86 / 1.2 | rb |
+| 9 | bias resistor | res_xhigh_po, 0.35 / 80.07 | VSS |
+| 10 | replica_upper (4) | nfet_01v8, 6.09 / 0.6 | xr |
 | 11 | fold_diode (8), fold_sense (8), fold_output (8), replica_source (4) | pfet_01v8, 3.355 / 2.4 | VIN |
-| 12 | cascode_sense (4) | pfet_01v8, 3.03 / 0.6 | f1 |
-| 13 | cascode_output (4) | pfet_01v8, 3.03 / 0.6 | f2 |
-| 14 | cascode_bias (1) | pfet_01v8, 2.385 / 9 | VIN |
-| 15 | detector_load (12), booster_copy (12) | pfet_01v8, 6.115 / 0.3 | VIN |
+| 12 | input_sense (4), input_reference (4), ABBA | nfet_01v8, 5.065 / 1.2 | tail |
+| 13 | cascode_sense (4) | pfet_01v8, 3.03 / 0.6 | f1 |
+| 14 | cascode_output (4) | pfet_01v8, 3.03 / 0.6 | f2 |
+| 15 | cascode_bias (1) | pfet_01v8, 2.385 / 9 | VIN |
+| 16 | mirror_diode (2), mirror_output (2) | nfet_01v8, 2.755 / 4.5 | VSS |
+| 17 | string | res_xhigh_po, 0.35 / 10.88 | VSS |
+
+The booster's rows stand at the bottom, next to its capacitor and to each other, to keep the wiring of sb, dd, bx and nb short. With that order the extracted step bench gives 228.1 mV at ss, 125 C, VIN 1.5 V (`signoff sim signoff/ldo.toml step --corner ss_hot --at vdd=1.5`), against 229.7 mV in the sign-off run of the first draw, whose rows stood in another order. The merged netlist still gives sb, bx and nb 96, 71 and 104 fF of wiring capacitance.
 
 ## Passives and pass device
 
@@ -41,7 +45,7 @@ Each row holds devices of one model, finger and source inside its own ring, with
 | --- | --- |
 | pass device | 20 segments of 20 fingers of 5.745 / 0.2 um in 4 columns, each segment in its n-tap ring; met3 source and drain buses per column, met4 collectors for source (VIN), drain (VOUT) and gate |
 | CC | one array of 5 x 2 units of 30 x 30 um, top plate on GATE, bottom plate on VOUT |
-| C_OUT | arrays of 6 x 2 and 5 x 2 units, top plates on VOUT, bottom plates on VSS |
+| C_OUT | arrays of 5 x 2 units with its ring and 2 x 6 units over the rows, top plates on VOUT, bottom plates on VSS |
 | booster capacitor | one array of 3 x 1 units, top plate on sb, bottom plate on SENSE |
 | string | one res_xhigh_po body of 0.35 x 10.88 um between two dummies, bottom end on the VSS ring |
 | bias resistor | one body of 0.35 x 80.07 um, drawn the same way |
@@ -91,4 +95,4 @@ The string has no inner tap since it is one body, so divider_tap_open opens it a
 
 ## Area
 
-The layout's bounding box is 321.7 x 285.0 um, 91,690 um2, against the stretch row's 80,000 um2. The capm of the 35 MiM units covers 31,500 um2 of it, and the widest C_OUT array sets the width of the right column.
+The layout's bounding box is 287.9 x 240.1 um, 69,100 um2, against the stretch row's 80,000 um2. The capm of the 35 MiM units covers 31,500 um2 of it. A first draw with all of C_OUT beside the pass device took 91,690 um2.
