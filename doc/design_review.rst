@@ -55,7 +55,7 @@ Findings on the plan
      - The two-node model (``jurycell.sizing.step_model``, compared with a
        transistor-level deck within 4.1%), and rows undershoot and
        undershoot_cload_max on the schematic. They miss at ss_hot, VIN 1.5 V
-       with 206.0 and 200.7 mV, and with 229.7 and 232.9 mV on the extracted
+       with 206.0 and 200.7 mV, and with 228.1 and 230.8 mV on the extracted
        netlist, and stay pending.
    * - DR3
      - pm_light at ff, 125 C, VIN 1.95 V. The pass device gives 1.4 to
@@ -80,7 +80,7 @@ Findings on the plan
      - The loop bench closes SENSE on VOUT through the Tian probe and runs on
        the schematic, where a loop broken at SENSE agrees within 0.5 deg
        (``tests/test_ldo_benches.py``). On the extracted netlist the margins
-       are 81.2 and 88.3 deg at worst and gain_heavy 75.9 dB.
+       are 81.4 and 88.4 deg at worst and gain_heavy 75.9 dB.
    * - DR5
      - The widest pfet_01v8 bin at L = 0.18 um ends at 1010 um, and ngspice
        finds no model at 1020 um. A single wide device and 5 um fingers also

@@ -10,13 +10,14 @@ from .devices import Drawing, RowSpec, new_layout
 from .primitives import diffpair, divider, mimcap, mirror, pass_array
 from .primitives.guard_ring import RING_WIDTH
 from .rows import routed_row
+from .sizes import nm
 from .tech import snap
 
 # Blocks of the left column from the bottom of the stack up: amplifier rows, each of
 # devices of one model, finger and source, and the two resistors by name. The input
 # pair is drawn by the pair generator and every other row by the mirror generator.
 # The booster's rows stand next to each other and next to its capacitor below the
-# stack, because the wiring of sb, dd, bx and nb slowed the booster in a first draw.
+# stack, since the wiring capacitance of sb, dd, bx and nb slows the booster.
 STACK = [
     ["replica_lower", "detector_clamp"],
     ["detector"],
@@ -59,7 +60,6 @@ TRACK = 800                 # met3 trunk width
 TRACK_SPACE = 700
 SPINE = 6000                # met4 VOUT spine beside C_OUT
 EXIT = 1500                 # cap terminals beyond the ring
-GATE_STUB = 290
 
 
 @dataclass
@@ -122,10 +122,6 @@ def row_spec(table, members):
     return spec, rail
 
 
-def nm(value):
-    return int(round(value * 1000))
-
-
 def row_block(layout, table, members):
     spec, rail = row_spec(table, members)
     cell = layout.create_cell("row_" + members[0])
@@ -145,10 +141,10 @@ def row_block(layout, table, members):
 def resistor_block(layout, table, name, top_net):
     """A resistor as one body whose bottom end sits on the VSS ring, turned so its top faces right.
 
-    One body keeps the extracted resistor as the schematic has it. Cut into
-    short series segments, the kit's res_xhigh_po model reaches its negative
-    resistance at about 47 V per 2.7 um segment, and the loop bench's operating
-    point found such a solution with the string's inner nodes at tens of volts.
+    One body keeps the extracted resistor as the schematic has it. The kit's
+    res_xhigh_po model loses resistance with the voltage across a body, sooner
+    on a short one, and with the string cut into four segments the loop bench's
+    operating point found solutions with its inner nodes at tens of volts.
     """
     entry = topology._entry(table, "resistors", name, ("l", "m"))
     if entry["model"] != divider.model(RESISTOR_WIDTH) or int(entry["m"]) != 1:

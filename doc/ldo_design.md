@@ -53,22 +53,22 @@ Every length lies inside one of the kit's model bins. The bins of both transisto
 | vout_min | 1.164 V | 1.1991 V | ss_cold, 1.5 V | 1.1991 V | met |
 | vout_max | 1.236 V | 1.2037 V | ff_hot, 1.95 V | 1.2037 V | met |
 | iq | 60 uA | 25.6 uA | ff_hot, 1.95 V | 25.6 uA | |
-| pm_light | 45 deg | 81.2 deg | ff_hot, 1.5 V | 81.9 deg | met |
-| pm_heavy | 45 deg | 88.3 deg | ss_cold, 1.5 V | 88.8 deg | met |
+| pm_light | 45 deg | 81.4 deg | ff_hot, 1.5 V | 81.9 deg | met |
+| pm_heavy | 45 deg | 88.4 deg | ss_cold, 1.5 V | 88.8 deg | met |
 | gain_heavy | 40 dB | 75.9 dB | ff_hot | 75.9 dB | |
-| undershoot | 200 mV | 229.7 mV | ss_hot, 1.5 V | 206.0 mV | missed |
+| undershoot | 200 mV | 228.1 mV | ss_hot, 1.5 V | 206.0 mV | missed |
 | mc_yield | 0.95 | 1.0 | ss_cold and ss_hot | 1.0 | |
-| pm_no_load | 45 deg | 72.4 deg | ff_cold, 1.95 V | 73.1 deg | met |
-| pm_no_load_cload_max | 45 deg | 56.2 deg | ff_cold, 1.95 V | 56.7 deg | met |
-| pm_light_cload_max | 45 deg | 71.6 deg | ff_hot, 1.5 V | 72.2 deg | met |
-| pm_heavy_cload_max | 45 deg | 88.1 deg | tt, 1.5 V | 88.6 deg | met |
-| undershoot_cload_max | 200 mV | 232.9 mV | ss_hot, 1.5 V | 200.7 mV | missed |
+| pm_no_load | 45 deg | 72.5 deg | ff_cold, 1.95 V | 73.1 deg | met |
+| pm_no_load_cload_max | 45 deg | 56.3 deg | ff_cold, 1.95 V | 56.7 deg | met |
+| pm_light_cload_max | 45 deg | 71.7 deg | ff_hot, 1.5 V | 72.2 deg | met |
+| pm_heavy_cload_max | 45 deg | 88.2 deg | tt, 1.5 V | 88.6 deg | met |
+| undershoot_cload_max | 200 mV | 230.8 mV | ss_hot, 1.5 V | 200.7 mV | missed |
 | settling_no_load | 5 us | 1.08 us | ss_cold, 1.5 V | 1.06 us | |
-| psrr_1k (stretch) | 40 dB | 49.6 dB | ss_hot, 1.95 V | 49.7 dB | |
-| startup (stretch) | 20 us | 10.0 us | ss_cold | 9.96 us | |
-| area (stretch) | 80,000 um2 | 91,690 um2 | | | missed |
+| psrr_1k (stretch) | 40 dB | 49.7 dB | ss_hot, 1.95 V | 49.7 dB | |
+| startup (stretch) | 20 us | 10.3 us | ss_cold | 9.96 us | |
+| area (stretch) | 80,000 um2 | 69,100 um2 | | | |
 
-Extraction costs the undershoot rows 24 and 32 mV, and the margins less than 1 deg. The undershoot rows missed on the schematic already, by 6.0 and 0.7 mV, and stay listed in `signoff/pending` with the extracted figures. The notes below were written from the schematic's runs.
+Extraction costs the undershoot rows 22 and 30 mV, and the margins less than 1 deg. The undershoot rows missed on the schematic already, by 6.0 and 0.7 mV, and stay listed in `signoff/pending` with the extracted figures. The notes below were written from the schematic's runs.
 
 On the schematic the undershoot rows missed by 6.0 and 0.7 mV at ss, 125 C and VIN 1.5 V. At 125 C the detector's exponential is weakest and the pass device starts from weak inversion at 0.1 mA, so VOUT reaches its minimum some 20 ns into the ramp, before the booster's mirror has charged. Changes of the booster's capacitor (4 units), gain (24 fingers) and replica current (6 fingers, sink 12) in the sign-off decks of ss_hot, tt_hot and ff_hot at 1.95 V and ss_cold moved the worst figure by at most 5% either way and made other corners worse, so a larger change of the booster is needed. The two-node load-step model of [step_model.md](step_model.md), fed with gm_ea, the sink limit and the detector's rest current from the schematic at each corner (`python -m jurycell.sizing.step_model design`), gives 93 to 154 mV where the schematic gives 160 to 206 mV at the same four cases. It is optimistic at every corner, by a factor of about 2 at ss, -40 C, because it has no charging delay of the booster's mirror node, no pole of the PMOS copy and no clamp capacitance on the detector's source. The model therefore sized the booster's topology, and the schematic's step bench sets its figures.
 
@@ -87,7 +87,7 @@ Each fault is a patch under `tests/faults`, planted by the sign-off command in a
 | fault | patch changes | caught by | figure |
 | --- | --- | --- | --- |
 | mirror_missized | mirror_output at 8 fingers instead of 2 | vout_max | 1.245 to 1.282 V |
-| comp_cap_quarter | compensation units of 15 x 15 um instead of 30 x 30 um | pm_no_load_cload_max | 29.8 to 36.4 deg |
+| comp_cap_quarter | compensation units of 15 x 15 um instead of 30 x 30 um | pm_no_load_cload_max | 30.0 to 36.7 deg |
 | pass_half_width | 200 pass fingers instead of 400 | not caught | gain_heavy stays 69.4 dB |
 | divider_tap_open | the via at the string's top tap left out | lvs | the string's end is open |
 | spacing_cut | a met1 square 0.10 um from the string's ring | drc | m1.2 |

@@ -79,7 +79,7 @@ These figures come from that command on this tree. A hand calculation in `tests/
 
 The regulator is judged on `build/merged/ldo.spice`, which `python -m jurycell.extracted` (called by `make extracted`) writes from Magic's flat extraction of the layout with device and wiring capacitance (`magic/extract.tcl`, mode c). Fingers with the same nodes, model and size become one instance with m, with their junction areas and perimeters averaged per finger, and drain and source are put in name order first, since Magic may name either end of a finger its drain. The sign-off command checks that this netlist matches the schematic and holds at least half of its own extraction's capacitance, and runs every bench on it.
 
-Magic's extraction gives each of the 721 fingers its own instance, and with wiring resistance at the sign-off command's detail it adds 79,961 resistors on top. A 5 us start-up transient at tt took 9.9 s on the finger-by-finger C netlist and 6.1 s on the merged one in the same run, while other simulations shared the machine. An earlier draw of this layout, with the string in four segments and the machine otherwise idle, gave 0.8 s for the merged netlist, 9.2 s finger by finger, and 32 s with resistance and KLU (184 s without). The benches run some 9,500 us of transient over all corners and Monte Carlo samples (dc 230 us, step 145 us and start-up 31 us a corner, 50 us a sample). Wiring resistance therefore enters sign-off only through the drop check above, and the wiring's resistance in the transient and ac rows is not simulated. `tests/test_extracted.py` checks the merge with a second simulation: Magic's finger-by-finger netlist and the merged one give the same VOUT and supply current at 10 mA within 0.5 mV and 0.1%, once both are solved to tight tolerances.
+Magic's extraction gives each of the 721 fingers its own instance, and with wiring resistance at the sign-off command's detail it adds 70,392 resistors and keeps every finger on nodes of its own, so that no merge is possible (a strict expected failure in `tests/test_extracted.py`, listed in `signoff/pending`). A 5 us start-up transient at tt took 9.9 s on the finger-by-finger C netlist and 6.1 s on the merged one in the same run, while other simulations shared the machine. An earlier draw of this layout, with the string in four segments and the machine otherwise idle, gave 0.8 s for the merged netlist, 9.2 s finger by finger, and 32 s with resistance and KLU (184 s without). The benches run some 9,500 us of transient over all corners and Monte Carlo samples (dc 230 us, step 145 us and start-up 31 us a corner, 50 us a sample). Wiring resistance therefore enters sign-off only through the drop check above, and the wiring's resistance in the transient and ac rows is not simulated. `tests/test_extracted.py` checks the merge with a second simulation: Magic's finger-by-finger netlist and the merged one give the same VOUT and supply current at 10 mA within 0.5 mV and 0.1%, once both are solved to tight tolerances.
 
 ## Faults
 
