@@ -1,10 +1,10 @@
 # Regulator layout
 
-The top cell `ldo` is drawn by `python -m jurycell.layout.ldo` (called by `make layout`) from the sizing table `design/ldo.sizes.json` and the device list of `jurycell.regulator`, so the layout, the schematic and the plan always hold the same sizes. It is built only from the project's primitives: the ABBA pair and matched mirror generators for the amplifier, the pass-device array, the MiM arrays for CC, C_OUT and the booster capacitor, the res_xhigh_po body of the divider family for the string and the bias resistor, and a closed tap ring around every row, array and resistor. There is one ground, VSS, which every p-tap ring and the substrate share.
+The top cell `ldo` is drawn by `python -m jurycell.layout.ldo` (called by `make layout`) from the sizing table `design/ldo.sizes.json` and the device list of `jurycell.regulator`, so the layout, the schematic and the plan always hold the same sizes. It is built only from the project's primitives: the ABBA pair and matched mirror generators for the amplifier, the pass-device array, the MiM arrays for CC, C_OUT and the booster capacitor, the res_xhigh_po body of the divider family for the string and the bias resistor, and a closed tap ring around every row and resistor and around every MiM array but the one that stands over the rows. There is one ground, VSS, which every p-tap ring and the substrate share.
 
 ## Floorplan
 
-A vertical channel of met3 trunks, one per net, runs between two columns of blocks. Every block brings its nets out to the channel edge, on met2 from the left and on met4 from the right, and drops a via onto its own trunk. Nets whose spans do not overlap share a track.
+A vertical channel of met3 trunks, one per net, runs between two columns of blocks. Every block brings its nets out to the channel edge, the rows and resistors on met2 and the MiM arrays and the pass device on met4, and each wire drops a via onto its own trunk. Nets whose spans do not overlap share a track.
 
 | column | blocks, bottom to top |
 | --- | --- |
@@ -71,7 +71,7 @@ Every port is labelled on metal in the top cell.
 | figure | value |
 | --- | --- |
 | VIN pin to the farthest pass source | 4.79 mV |
-| VOUT pin to the farthest pass drain | 4.64 mV |
+| VOUT pin to the farthest pass drain | 4.65 mV |
 
 These figures come from that command on this tree. A hand calculation in `tests/test_wiring.py` adds the source collector, the column's met3 bus, the segment's met2 strap, the column's vias and its p+ diffusion contacts (585 ohm each in the kit's Magic technology file, which gives 1.7 mV of the total) and gives 4.49 mV against the measured 4.79 mV.
 
@@ -79,7 +79,7 @@ These figures come from that command on this tree. A hand calculation in `tests/
 
 The regulator is judged on `build/merged/ldo.spice`, which `python -m jurycell.extracted` (called by `make extracted`) writes from Magic's flat extraction of the layout with device and wiring capacitance (`magic/extract.tcl`, mode c). Fingers with the same nodes, model and size become one instance with m, with their junction areas and perimeters averaged per finger, and drain and source are put in name order first, since Magic may name either end of a finger its drain. The sign-off command checks that this netlist matches the schematic and holds at least half of its own extraction's capacitance, and runs every bench on it.
 
-Magic's extraction gives each of the 721 fingers its own instance, and with wiring resistance at the sign-off command's detail it adds 70,392 resistors and keeps every finger on nodes of its own, so that no merge is possible (a strict expected failure in `tests/test_extracted.py`, listed in `signoff/pending`). A 5 us start-up transient at tt took 9.9 s on the finger-by-finger C netlist and 6.1 s on the merged one in the same run, while other simulations shared the machine. An earlier draw of this layout, with the string in four segments and the machine otherwise idle, gave 0.8 s for the merged netlist, 9.2 s finger by finger, and 32 s with resistance and KLU (184 s without). The benches run some 9,500 us of transient over all corners and Monte Carlo samples (dc 230 us, step 145 us and start-up 31 us a corner, 50 us a sample). Wiring resistance therefore enters sign-off only through the drop check above, and the wiring's resistance in the transient and ac rows is not simulated. `tests/test_extracted.py` checks the merge with a second simulation: Magic's finger-by-finger netlist and the merged one give the same VOUT and supply current at 10 mA within 0.5 mV and 0.1%, once both are solved to tight tolerances.
+Magic's extraction gives each of the 721 fingers its own instance, and with wiring resistance at the sign-off command's detail it adds some 70,400 resistors and keeps every finger on nodes of its own, so that no merge is possible (a strict expected failure in `tests/test_extracted.py`, listed in `signoff/pending`). On one core of this machine, with the kit's models loaded in HSPICE mode, a 5 us start-up at tt and VIN 1.5 V took 6.6 s on the merged netlist, 13.2 s on the finger-by-finger C netlist, 172.5 s with wiring resistance and 41.3 s with wiring resistance and KLU (`magic/extract.tcl` in both modes, then ngspice on each netlist). The benches run some 9,500 us of transient over all corners and Monte Carlo samples (dc 230 us, step 145 us and start-up 31 us a corner, 50 us a sample), so wiring resistance enters sign-off only through the drop check above, and the wiring's resistance in the transient and ac rows is not simulated. At the end of that 5 us start-up, VOUT stood 10.5 mV higher with wiring resistance than without, while still rising, and the rows were not compared. `tests/test_extracted.py` checks the merge with a second simulation: Magic's finger-by-finger netlist and the merged one give the same VOUT and supply current at 10 mA within 0.5 mV and 0.1%, once both are solved to tight tolerances.
 
 ## Faults
 
