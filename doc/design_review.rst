@@ -142,9 +142,10 @@ Findings on the plan
        loop bench, lets the operator re-checks of a plan share one .op deck,
        and times a whole CI run under taskset -c 0,1 against 50 min once the
        LDO sign-off lands.
-     - The regulator's sign-off on the schematic timed under taskset -c 0,1,
-       recorded in ``doc/ldo_design.md``. The whole CI run on 2 cores is open
-       until the layout signs off.
+     - A whole CI run on a clean clone of commit 2b7aa89 took 909 s under
+       taskset -c 0,1 on 2026-12-25, with the regulator judged on its
+       extracted netlist at every corner and its five faults run (design
+       description, section Sign-off time).
 
 Cases from a second reading
 ---------------------------
@@ -275,9 +276,12 @@ amplifier and booster around the kit's pass device.
      - medium
      - Recount with six load points, shared decks and the long settling run.
      - The loop points of a corner share one deck and the step transients
-       another. The regulator's sign-off on the schematic, with its three
-       faults, took 236 s under taskset -c 0,1 on 2026-12-25 (design
-       description, section Sign-off time).
+       another. The extracted netlist merges parallel fingers, which cut a
+       5 us start-up from 13.2 s to 6.6 s on one core (layout description,
+       section Extraction for simulation). The whole CI run took 909 s
+       under taskset -c 0,1 on 2026-12-25, 359 s of it in the regulator's
+       spec stage and 97 s in its faults (design description, section
+       Sign-off time).
    * - DR14
      - SENSE rising 1.2 V at power-up turns the detector off, and the matched
        pull-up alone holds VOUT near 1.15 V for 15 to 125 us.

@@ -100,10 +100,12 @@ def test_magic_failure_is_reported(tmp_path):
 
 
 def test_cli_fails_on_missing_layout(tmp_path):
+    schematic = tmp_path / "ldo.spice"
+    schematic.write_text(".subckt ldo VIN VOUT SENSE VREF VSS\n.ends\n")
     run = subprocess.run(["python3", "-m", "jurycell.extracted", str(tmp_path / "none.gds"),
-                          "ldo", str(ROOT / "xschem" / "ldo.sch"), str(tmp_path / "out.spice")],
+                          "ldo", str(schematic), str(tmp_path / "out.spice")],
                          cwd=ROOT, capture_output=True, text=True)
-    assert run.returncode == 1 and "extracted:" in run.stderr
+    assert run.returncode == 1 and "did not extract ldo" in run.stderr
     assert not (tmp_path / "out.spice").exists()
 
 

@@ -78,7 +78,7 @@ The lever chosen for the no-load margin is the load-adaptive bias together with 
 
 ## Sign-off time
 
-On 2026-12-25, `taskset -c 0,1 signoff run signoff/ldo.toml` on this tree, with the schematic held to every row and the three faults run, took 236 s on two cores of this machine. The plan's CI budget allows 15 min for the spec stage and 12 min for the faults on the extracted netlist, so the schematic stage uses about a seventh of it. The whole CI run on two cores is timed once the layout signs off.
+On 2026-12-25, a whole `.ci/run` on a clean clone of commit 2b7aa89, with an empty HOME and under `taskset -c 0,1`, took 909 s on two cores of this machine, against the 50 min of the plan's CI budget. The tests took 357 s of it, the regulator's spec stage on the extracted netlist 359 s and its five faults 97 s. Commit 2ac5cfb, with all of C_OUT beside the pass device, took 925 s in the same way.
 
 ## Faults
 

@@ -43,7 +43,7 @@ The booster's rows stand at the bottom, next to its capacitor and to each other,
 
 | block | drawing |
 | --- | --- |
-| pass device | 20 segments of 20 fingers of 5.745 / 0.2 um in 4 columns, each segment in its n-tap ring; met3 source and drain buses per column, met4 collectors for source (VIN), drain (VOUT) and gate |
+| pass device | 20 segments of 20 fingers of 5.745 / 0.2 um in 4 columns, each segment in its n-tap ring, with met3 source and drain buses along each column and met4 collectors for source (VIN), drain (VOUT) and gate |
 | CC | one array of 5 x 2 units of 30 x 30 um, top plate on GATE, bottom plate on VOUT |
 | C_OUT | arrays of 5 x 2 units with its ring and 2 x 6 units over the rows, top plates on VOUT, bottom plates on VSS |
 | booster capacitor | one array of 3 x 1 units, top plate on sb, bottom plate on SENSE |
