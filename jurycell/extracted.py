@@ -139,7 +139,7 @@ def merge(text, cell, order):
         words = [f"X{k}", *nodes, model]
         words += [f"{key}={value}" for key, value in sizes]
         for key in SUMMED:
-            if key in members[0]:
+            if all(key in p for p in members):
                 total = sum(_number(p[key]) * _number(p.get("m", "1")) for p in members)
                 words.append(f"{key}={total / count:.6g}")
         words += [f"mult={count}", f"m={count}"]
