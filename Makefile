@@ -41,7 +41,7 @@ build/benches/%.spice: xschem/tb/%.sch $(wildcard xschem/*.sch xschem/*.sym) | b
 build/netlist build/benches $(HOME)/.xschem:
 	mkdir -p $@
 
-checks: layout build/netlist/ldo.spice
+checks: layout
 	for cell in $(CHECKED) ldo; do $(PYTHON) -m jurycell.layout.checks build/gds/$$cell.gds $$cell || exit 1; done
 	$(PYTHON) -m jurycell.wiring build/gds/ldo.gds
 

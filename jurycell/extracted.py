@@ -86,6 +86,14 @@ def _canonical(nodes, model, params):
     return (nodes[2], nodes[1], nodes[0], nodes[3]), swapped
 
 
+def renamed(text, cell, order):
+    """Magic's flat netlist with its subcircuit named cell and its ports in the given order."""
+    found = ports(text, f"{cell}_flat")
+    if sorted(found) != sorted(order):
+        raise NetlistError(f"extracted ports {found} differ from {order}")
+    return text.replace(f".subckt {cell}_flat {' '.join(found)}", f".subckt {cell} {' '.join(order)}")
+
+
 def merge(text, cell, order):
     """The flat subcircuit of a Magic netlist with parallel devices on one line each.
 

@@ -69,7 +69,7 @@ def load(path=TABLE):
     return table
 
 
-def _entry(table, group, name, keys):
+def table_entry(table, group, name, keys):
     entry = table[group].get(name)
     if entry is None:
         raise TableError(f"the sizing table has no {group[:-1]} {name!r}")
@@ -86,18 +86,18 @@ def devices(table, fets, resistors, capacitors):
     """Device list in the form that jurycell.schematic draws, sizes from the table."""
     found = []
     for name, (d, g, s, b) in fets.items():
-        entry = _entry(table, "devices", name, ("w", "l", "m"))
+        entry = table_entry(table, "devices", name, ("w", "l", "m"))
         kind = {"nfet_01v8": "nfet", "pfet_01v8": "pfet"}.get(entry.get("model"))
         if kind is None:
             raise TableError(f"{name}: model {entry.get('model')!r} is not a kit transistor")
         found.append(dict(name=f"M{name}", kind=kind, w=entry["w"], l=entry["l"],
                           m=int(entry["m"]), d=d, g=g, s=s, b=b))
     for name, (p, n, body) in resistors.items():
-        entry = _entry(table, "resistors", name, ("l", "m"))
+        entry = table_entry(table, "resistors", name, ("l", "m"))
         found.append(dict(name=f"R{name}", kind="res", model=entry["model"], l=entry["l"],
                           m=int(entry["m"]), p=p, n=n, b=body))
     for name, (top, bottom) in capacitors.items():
-        entry = _entry(table, "capacitors", name, ("w", "l", "m"))
+        entry = table_entry(table, "capacitors", name, ("w", "l", "m"))
         found.append(dict(name=f"C{name}", kind="cap", w=entry["w"], l=entry["l"],
                           m=int(entry["m"]), top=top, bottom=bottom))
     return found

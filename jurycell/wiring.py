@@ -6,10 +6,10 @@ import sys
 import tempfile
 from pathlib import Path
 
-from .extracted import NetlistError, extract, ports
+from .extracted import NetlistError, extract, renamed
+from .regulator import REGULATOR_PORTS
 from .spice.library import SPICEINIT
 
-ROOT = Path(__file__).resolve().parents[1]
 LIMIT_MV = 15.0
 PIECE = re.compile(r"^(?:xdut\.)?(vin|vout)(?:\.[tn]\d+)?$")
 
@@ -77,26 +77,19 @@ def drops(voltages):
 def measure(gds, corner="tt", temp=27, vin=1.5, load="10m", work=None):
     lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / \
         "sky130.lib.spice"
-    schematic = ROOT / "build" / "netlist" / "ldo.spice"
-    order = ports(schematic.read_text(), "ldo") if schematic.is_file() else \
-        ["VIN", "VOUT", "SENSE", "VREF", "VSS"]
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(work or scratch)
         folder.mkdir(parents=True, exist_ok=True)
-        raw = extract(gds, "ldo", folder, mode="rc")
-        found = ports(raw, "ldo_flat")
-        if sorted(found) != sorted(order):
-            raise WiringError(f"extracted ports {found} differ from {order}")
         netlist = folder / "ldo.rc.spice"
-        netlist.write_text(raw.replace(f".subckt ldo_flat {' '.join(found)}",
-                                       f".subckt ldo {' '.join(order)}"))
+        netlist.write_text(renamed(extract(gds, "ldo", folder, mode="rc"), "ldo",
+                                   REGULATOR_PORTS))
         (folder / ".spiceinit").write_text(SPICEINIT)
         deck = folder / "drop.cir"
         deck.write_text(DECK.format(lib=lib, corner=corner, temp=temp, netlist=netlist, vin=vin,
                                     load=load))
         run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
                              text=True, timeout=1800)
-        if run.returncode != 0 or "error" in run.stdout.lower().replace("reltol", ""):
+        if run.returncode != 0 or "error" in run.stdout.lower():
             raise WiringError(f"ngspice failed on {deck}: {run.stdout[-600:]}{run.stderr[-300:]}")
         return drops(node_voltages(run.stdout))
 

@@ -64,6 +64,15 @@ def test_existing_multiplier_is_kept():
     assert out[1].endswith("mult=4 m=4")
 
 
+def test_renamed_keeps_the_ports_and_refuses_others():
+    text = ".subckt ldo_flat B A VSS\nC0 A B 1f\n.ends\n"
+    assert extracted.renamed(text, "ldo", ["A", "B", "VSS"]).startswith(".subckt ldo A B VSS\n")
+    with pytest.raises(NetlistError, match="differ"):
+        extracted.renamed(text, "ldo", ["A", "B", "VDD"])
+    with pytest.raises(NetlistError, match="no subcircuit ldo_flat"):
+        extracted.renamed(text.replace("ldo_flat", "other"), "ldo", ["A", "B", "VSS"])
+
+
 def test_port_order_from_the_schematic():
     schematic = "* x\n.subckt ldo VIN VOUT SENSE VREF VSS\n*.PININFO VIN:B\nX1 a b c\n.ends\n"
     assert ports(schematic, "ldo") == ["VIN", "VOUT", "SENSE", "VREF", "VSS"]
@@ -142,10 +151,8 @@ def test_merged_netlist_simulates_as_magic_wrote_it(tmp_path):
     gds = tmp_path / "ldo.gds"
     ldo.build(regulator.load()).write(str(gds))
     raw = extracted.extract(gds, "ldo", tmp_path)
-    order = ["VIN", "VOUT", "SENSE", "VREF", "VSS"]
-    found = ports(raw, "ldo_flat")
-    renamed = raw.replace(f".subckt ldo_flat {' '.join(found)}", f".subckt ldo {' '.join(order)}")
-    (tmp_path / "raw.spice").write_text(renamed)
+    order = regulator.REGULATOR_PORTS
+    (tmp_path / "raw.spice").write_text(extracted.renamed(raw, "ldo", order))
     (tmp_path / "merged.spice").write_text(merge(raw, "ldo", order))
     lib = Path(extracted.os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / \
         "combined" / "sky130.lib.spice"

@@ -80,11 +80,8 @@ class LayoutError(ValueError):
 
 
 def fet(table, name):
-    entry = topology._entry(table, "devices", name, ("w", "l", "m"))
-    drain, gate, source, body = topology.AMPLIFIER_FETS.get(name) or topology.REGULATOR_FETS[name]
-    kind = {"nfet_01v8": "nfet", "pfet_01v8": "pfet"}[entry["model"]]
-    return dict(name=name, kind=kind, w=entry["w"], l=entry["l"], m=int(entry["m"]), d=drain,
-                g=gate, s=source, b=body)
+    fets = {name: topology.AMPLIFIER_FETS.get(name) or topology.REGULATOR_FETS[name]}
+    return dict(topology.devices(table, fets, {}, {})[0], name=name)
 
 
 def row_spec(table, members):
@@ -146,7 +143,7 @@ def resistor_block(layout, table, name, top_net):
     on a short one, and with the string cut into four segments the loop bench's
     operating point found solutions with its inner nodes at tens of volts.
     """
-    entry = topology._entry(table, "resistors", name, ("l", "m"))
+    entry = topology.table_entry(table, "resistors", name, ("l", "m"))
     if entry["model"] != divider.model(RESISTOR_WIDTH) or int(entry["m"]) != 1:
         raise LayoutError(f"{name}: only one res_xhigh_po_0p35 is drawn, not {entry}")
     if topology.AMPLIFIER_RESISTORS.get(name, topology.REGULATOR_RESISTORS.get(name))[1] != "VSS":
@@ -175,7 +172,7 @@ def _turned(box, trans):
 
 def capacitor_block(layout, table, name, part, shape, top, bottom, ring=True):
     """One MiM array with its plates, and its ring if it has one, brought out past its left."""
-    entry = topology._entry(table, "capacitors", name, ("w", "l", "m"))
+    entry = topology.table_entry(table, "capacitors", name, ("w", "l", "m"))
     cell = layout.create_cell(f"{name}_{part}")
     size = dict(unit=[entry["w"], entry["l"]], array=list(shape))
     drawn = mimcap.draw_array(layout, cell, size, labels=False, ring=ring)
@@ -245,18 +242,15 @@ def tracks(spans):
     return chosen, len(ends)
 
 
-def clear_of(block, taken, bottom, step, lowest=None):
-    """The lowest corner from bottom, in steps, where no met4 exit of the block shares a height
-    with a met4 exit already taken, since both cross the whole channel."""
-    x0, y0, x1, y1 = bounds(block.cell)
-    while lowest is None or bottom >= lowest:
-        lift = bottom - y0
-        if not any(e.layer == "met4" and box[1] - TRACK_SPACE < e.box[3] + lift
-                   and e.box[1] + lift < box[3] + TRACK_SPACE
-                   for e in block.exits for box in taken):
-            return bottom
+def clear_of(block, taken, bottom, step):
+    """The first corner from bottom, moving by step, where no met4 exit of the block shares a
+    height with a met4 exit already taken, since both cross the whole channel."""
+    y0 = bounds(block.cell)[1]
+    while any(e.layer == "met4" and box[1] - TRACK_SPACE < e.box[3] + bottom - y0
+              and e.box[1] + bottom - y0 < box[3] + TRACK_SPACE
+              for e in block.exits for box in taken):
         bottom += step
-    raise LayoutError(f"no height for {block.cell.name} clears the channel's met4 exits")
+    return bottom
 
 
 def build(table):

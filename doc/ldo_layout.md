@@ -37,7 +37,7 @@ Each row holds devices of one model, finger and source inside its own ring, with
 | 16 | mirror_diode (2), mirror_output (2) | nfet_01v8, 2.755 / 4.5 | VSS |
 | 17 | string | res_xhigh_po, 0.35 / 10.88 | VSS |
 
-The booster's rows stand at the bottom, next to its capacitor and to each other, to keep the wiring of sb, dd, bx and nb short. With that order the extracted step bench gives 228.1 mV at ss, 125 C, VIN 1.5 V (`signoff sim signoff/ldo.toml step --corner ss_hot --at vdd=1.5`), against 229.7 mV in the sign-off run of the first draw, whose rows stood in another order. The merged netlist still gives sb, bx and nb 96, 71 and 104 fF of wiring capacitance.
+The booster's rows stand at the bottom, next to its capacitor and to each other, to keep the wiring of sb, dd, bx and nb short. With that order the extracted step bench gives 228.1 mV at ss, 125 C, VIN 1.5 V (`signoff sim signoff/ldo.toml step --corner ss_hot --at vdd=1.5`), against 229.7 mV in the sign-off run of commit a1885d3, whose rows stood in another order. The capacitor lines of `build/merged/ldo.spice` on this tree still add up to 96, 71 and 104 fF on sb, bx and nb.
 
 ## Passives and pass device
 
@@ -79,7 +79,7 @@ These figures come from that command on this tree. A hand calculation in `tests/
 
 The regulator is judged on `build/merged/ldo.spice`, which `python -m jurycell.extracted` (called by `make extracted`) writes from Magic's flat extraction of the layout with device and wiring capacitance (`magic/extract.tcl`, mode c). Fingers with the same nodes, model and size become one instance with m, with their junction areas and perimeters averaged per finger, and drain and source are put in name order first, since Magic may name either end of a finger its drain. The sign-off command checks that this netlist matches the schematic and holds at least half of its own extraction's capacitance, and runs every bench on it.
 
-Magic's extraction gives each of the 721 fingers its own instance, and with wiring resistance at the sign-off command's detail it adds some 70,400 resistors and keeps every finger on nodes of its own, so that no merge is possible (a strict expected failure in `tests/test_extracted.py`, listed in `signoff/pending`). On one core of this machine, with the kit's models loaded in HSPICE mode, a 5 us start-up at tt and VIN 1.5 V took 6.6 s on the merged netlist, 13.2 s on the finger-by-finger C netlist, 172.5 s with wiring resistance and 41.3 s with wiring resistance and KLU (`magic/extract.tcl` in both modes, then ngspice on each netlist). The benches run some 9,500 us of transient over all corners and Monte Carlo samples (dc 230 us, step 145 us and start-up 31 us a corner, 50 us a sample), so wiring resistance enters sign-off only through the drop check above, and the wiring's resistance in the transient and ac rows is not simulated. At the end of that 5 us start-up, VOUT stood 10.5 mV higher with wiring resistance than without, while still rising, and the rows were not compared. `tests/test_extracted.py` checks the merge with a second simulation: Magic's finger-by-finger netlist and the merged one give the same VOUT and supply current at 10 mA within 0.5 mV and 0.1%, once both are solved to tight tolerances.
+Magic's extraction gives each of the 721 fingers its own instance, and with wiring resistance at the sign-off command's detail it adds some 70,400 resistors and keeps every finger on nodes of its own, so that no merge is possible (a strict expected failure in `tests/test_extracted.py`, listed in `signoff/pending`). On one core of this machine, with the kit's models loaded in HSPICE mode, a 5 us start-up at tt and VIN 1.5 V took 6.6 s on the merged netlist, 13.2 s on the finger-by-finger C netlist, 172.5 s with wiring resistance and 41.3 s with wiring resistance and KLU. The netlists came from `magic/extract.tcl` in both modes on commit b31f9f7's layout, and each ran in the deck `tests/cases/extraction_speed/startup.cir`, with `.options klu` added for the last. The benches run some 9,500 us of transient over all corners and Monte Carlo samples (dc 230 us, step 145 us and start-up 31 us a corner, 50 us a sample), so wiring resistance enters sign-off only through the drop check above, and the wiring's resistance in the transient and ac rows is not simulated. At the end of that 5 us start-up, VOUT stood 10.5 mV higher with wiring resistance than without, while still rising, and the rows were not compared. `tests/test_extracted.py` checks the merge with a second simulation: Magic's finger-by-finger netlist and the merged one give the same VOUT and supply current at 10 mA within 0.5 mV and 0.1%, once both are solved to tight tolerances.
 
 ## Faults
 
