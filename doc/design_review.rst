@@ -351,8 +351,11 @@ undershoot grows steadily with the step's size.
      - low
      - Write ``mult`` beside ``m`` for kit devices, or compare with the
        extracted netlist, where each finger is its own device.
-     - the mc row at ss, VIN 1.5 V passed 40 of 40 in this pessimistic form;
-       listed in ``signoff/pending``
+     - fixed: the schematic generator writes ``mult`` beside ``m`` on every
+       kit device, and 80 samples at tt, 125 C, VIN 1.95 V keep VOUT in the
+       window with a spread of 2.07 mV at no load (9.6 mV and one sample
+       outside before); figures in the design description's Monte Carlo
+       paragraph
    * - B4
      - A 10 to 0 mA release in 100 ns at ff, 125 C, VIN 1.95 V peaks at
        1.666 V (1.622 V with 100 pF) and stays outside 3% for 4 to 8 us,

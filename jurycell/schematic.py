@@ -11,6 +11,12 @@ PINS = {
     "nfet": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
     "pfet": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
 }
+# The kit scales a device's mismatch by 1/sqrt(mult), while the kit symbols' LVS
+# netlists give m alone, so every device line carries mult as well. Netgen drops mult.
+FET_LVS_FORMAT = ('lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model '
+                  'L=@L W=@W nf=@nf mult=@mult m=@mult"')
+CAP_LVS_FORMAT = ('lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model '
+                  'W=@W L=@L mult=@MF m=@MF"')
 
 
 def _number(value):
@@ -23,7 +29,7 @@ def _instance(device):
     kind = device["kind"]
     if kind in PINS:
         attributes = (f"L={_number(device['l'])} W={_number(device['w'])} nf=1 "
-                      f"mult={device['m']} model={kind}_01v8 spiceprefix=X")
+                      f"mult={device['m']} model={kind}_01v8 spiceprefix=X {FET_LVS_FORMAT}")
         pins = [(device[pin], offset) for pin, offset in PINS[kind].items()]
         return f"sky130_fd_pr/{kind}_01v8.sym", attributes, pins
     if kind == "res":
@@ -33,7 +39,7 @@ def _instance(device):
         return f"sky130_fd_pr/{model}.sym", attributes, pins
     if kind == "cap":
         attributes = (f"W={_number(device['w'])} L={_number(device['l'])} MF={device['m']} "
-                      f"model=cap_mim_m3_1 spiceprefix=X")
+                      f"model=cap_mim_m3_1 spiceprefix=X {CAP_LVS_FORMAT}")
         pins = [(device["top"], (0, -30)), (device["bottom"], (0, 30))]
         return "sky130_fd_pr/cap_mim_m3_1.sym", attributes, pins
     raise ValueError(f"{device['name']}: no schematic symbol for device kind {kind!r}")
