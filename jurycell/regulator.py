@@ -133,7 +133,7 @@ def write_all(out_dir, table_path=TABLE):
     table = load(table_path)
     views = {
         "ldo_amplifier.sch": schematic("ldo_amplifier", amplifier(table), note=NOTE),
-        "ldo_amplifier.sym": symbol("ldo_amplifier", {"ports": AMPLIFIER_PORTS}),
+        "ldo_amplifier.sym": symbol("ldo_amplifier", {"ports": AMPLIFIER_PORTS}, note=NOTE),
         "ldo.sch": regulator_schematic(table),
     }
     written = []

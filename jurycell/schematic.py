@@ -63,7 +63,7 @@ def schematic(name, info, note=NOTE):
     return "".join(lines)
 
 
-def symbol(name, info):
+def symbol(name, info, note=NOTE):
     ports = info["ports"]
     height = 20 * len(ports) + 20
     lines = [HEADER, "G {}\n",
@@ -72,7 +72,8 @@ def symbol(name, info):
              f"L 4 -60 -10 60 -10 {{}}\n", f"L 4 -60 {height - 10} 60 {height - 10} {{}}\n",
              f"L 4 -60 -10 -60 {height - 10} {{}}\n", f"L 4 60 -10 60 {height - 10} {{}}\n",
              f"T {{@symname}} -50 {height} 0 0 0.2 0.2 {{}}\n",
-             f"T {{@name}} -50 -30 0 0 0.2 0.2 {{}}\n"]
+             f"T {{@name}} -50 -30 0 0 0.2 0.2 {{}}\n",
+             f"T {{{note}}} -50 {height + 30} 0 0 0.1 0.1 {{hide=instance}}\n"]
     for k, port in enumerate(ports):
         y = 20 * k + 10
         lines.append(f"L 7 -80 {y} -60 {y} {{}}\n")

@@ -22,10 +22,7 @@ C {devices/lab_pin.sym} 300 30 0 0 {name=l11 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -400 200 0 0 {name=control only_toplevel=false value="
 .control
 set num_threads=1
-* The string's res_xhigh_po body turns to a negative resistance some 140 V across it, so
-* its model has a second operating point with VOUT near -17 V, which ngspice's op reached
-* at random loads and mismatch samples. The bench therefore powers the regulator up from
-* zero, settles it for 29 us, and then raises the load in 0.5 mA stairs of 10 us each.
+* power-up, then 0.5 mA stairs of 10 us
 tran 20n 230u uic
 meas tran supply avg i(vin) from=28u to=29.9u
 let iq_ua = -1e6 * supply

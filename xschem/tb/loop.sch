@@ -51,13 +51,8 @@ foreach capacitance 1f 100p
     end
     alterparam iload = $load
     alterparam cload = $capacitance
-    * The string's res_xhigh_po model allows operating points far off the rails
-    * (VOUT near -17 V on the schematic, from -65 to 2.6 V on the extracted
-    * netlist), and both ngspice's iterations and its power-up transient reached
-    * one at some corner. Each is tried in turn, and the ac runs keep the first
-    * that regulates, since they repeat its search.
+    * operating point by iteration, else by power-up
     let level = 0
-    * search 1 iterates from a guess, search 2 runs the power-up transient
     foreach search 1 2
       reset
       if $search = 1
@@ -73,6 +68,7 @@ foreach capacitance 1f 100p
       echo no regulating operating point by search $search at load $load with VOUT $&level
     end
     if level < 1.1 | level > 1.3
+      * an unknown vector is an ngspice error, which voids the run
       let stop = operating_point_off_the_rails
     end
     alter vin ac = 0
@@ -83,8 +79,7 @@ foreach capacitance 1f 100p
     alter vprobe ac = 0
     alter iprobe ac = 1
     ac dec 10 10 1g
-    * Tian's two injections combined, multiplied through by the forward current
-    * because that current is exactly zero while SENSE draws none
+    * Tian's formula multiplied through by the forward current, which is zero into SENSE
     let tv = -\{$voltage_run\}.v(vout)/\{$voltage_run\}.v(sense)
     let ir = i(vprobe)
     let loop_gain = (ir*(tv + 1) - 1)/(tv*(1 - ir) + 2 - ir)

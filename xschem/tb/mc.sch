@@ -22,9 +22,7 @@ C {devices/lab_pin.sym} 300 30 0 0 {name=l11 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -400 200 0 0 {name=control only_toplevel=false value="
 .control
 set num_threads=1
-* The regulator powers up from zero and settles at no load, then the load ramps to
-* 10 mA in 1 us, because a fresh op reached the second operating point of the string's
-* model (VOUT near -17 V) in some mismatch samples.
+* power-up at no load, then 10 mA in 1 us
 tran 10n 50u uic
 meas tran no_load find v(vout) at=29.9u
 meas tran full_load find v(vout) at=49.9u

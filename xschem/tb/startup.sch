@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} 0 80 0 0 {name=l9 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} -400 200 0 0 {name=control only_toplevel=false value="
 .control
 set num_threads=1
-* VIN ramps from 0 at power-up, so the run starts from zero and not from a bias point
+* power-up from zero
 tran 5n 31u uic
 wrdata startup.txt v(vout)
 .endc

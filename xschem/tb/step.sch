@@ -27,9 +27,7 @@ C {devices/code_shown.sym} -400 200 0 0 {name=control only_toplevel=false value=
 .param cload=1f heavy=1 light=0 hold=0
 .control
 set num_threads=1
-* Every run powers the regulator up from zero and lets it settle for 30 us before
-* the step at 31 us, because a fresh op of this cell can reach the second operating
-* point of the string's model with VOUT near -17 V.
+* power-up, 30 us at 0.1 mA, step at 31 us
 foreach capacitance 1f 100p
   alterparam cload = $capacitance
   reset
@@ -37,6 +35,7 @@ foreach capacitance 1f 100p
   meas tran before find v(vout) at=30.99u
   if before < 0.6 | before > 2
     echo operating point off the rails before the step
+    * an unknown vector is an ngspice error, which voids the run
     let stop = operating_point_off_the_rails
   end
   meas tran lowest min v(vout) from=31u to=34u
@@ -47,8 +46,8 @@ foreach capacitance 1f 100p
     echo undershoot_cmax_mv = $&undershoot
   end
 end
-* The settling run steps 0 to 0.1 mA with 100 pF. Its final value is the settled
-* level with 0.1 mA from power-up, so a run that has not settled cannot pass.
+* settling, 0 to 0.1 mA with 100 pF
+* final value from a power-up held at 0.1 mA
 alterparam heavy = 0
 alterparam light = 1
 alterparam hold = 1
@@ -58,6 +57,7 @@ tran 5n 30u uic
 meas tran final avg v(vout) from=28u to=30u
 if final < 0.6 | final > 2
   echo operating point off the rails at 0.1 mA
+  * an unknown vector is an ngspice error, which voids the run
   let stop = operating_point_off_the_rails
 end
 echo $&final > settling_final.txt
