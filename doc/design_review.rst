@@ -3,11 +3,12 @@ Design review
 
 The plan was reviewed before any design work, and the first table below keeps
 each finding with its failing case, its severity, the change made in the plan
-and the test or run that covers it. The regulator now exists as a schematic, so
-the covering runs below name the sign-off run on the schematic
-(``signoff run signoff/ldo.toml``, figures in ``doc/ldo_design.md``) or the
-amplifier benches (``python -m jurycell.amplifier_benches``, figures in
-``doc/amplifier_benches.md``). Runs on the extracted netlist are still open.
+and the test or run that covers it. The regulator now exists as a schematic and
+as a layout. The covering runs below name the sign-off run
+(``signoff run signoff/ldo.toml``, figures in the regulator design description),
+on the schematic unless the entry says that a figure is extracted, or the
+amplifier benches (``python -m jurycell.amplifier_benches``, figures in the
+error amplifier benches document).
 
 Findings on the plan
 --------------------
@@ -68,7 +69,8 @@ Findings on the plan
        of 55 deg at every corner.
      - Rows pm_light and pm_heavy on the schematic (81.9 and 88.8 deg at
        worst). The comp_cap_quarter fault is caught by pm_no_load_cload_max
-       (30.7 deg), because pm_light keeps 64.2 deg at a quarter of CC.
+       (30.7 deg at worst on the schematic, 30.0 to 36.7 deg over the corners
+       extracted), because pm_light keeps 64.2 deg at a quarter of CC.
    * - DR4
      - With the feedback wired to VOUT inside the cell, no loop probe can be
        inserted into the flat extracted netlist, so pm_light, pm_heavy,
@@ -226,9 +228,9 @@ Findings on the changed plan
 ----------------------------
 
 The plan was changed after the second reading (booster on SENSE, a load
-capacitance of 0 to 100 pF, the crossover following the load). One reviewer
-hunted faults introduced or left by the change, with behavioural decks of the
-amplifier and booster around the kit's pass device.
+capacitance of 0 to 100 pF, the crossover following the load). The change was
+reviewed for faults that it introduced or left, by running behavioural decks of
+the amplifier and booster around the kit's pass device.
 
 .. list-table::
    :header-rows: 1
@@ -242,7 +244,7 @@ amplifier and booster around the kit's pass device.
    * - DR10
      - At no load the booster's standing current makes it a capacitance
        K C_b from SENSE to the gate, and the margin stays below 45 deg for
-       any gm_ea (11 to 41 deg in the reviewer's model).
+       any gm_ea (11 to 41 deg in the review's behavioural model).
      - high
      - The booster's standing current scales with the load, and K C_b is kept
        below CC.
@@ -266,8 +268,9 @@ amplifier and booster around the kit's pass device.
      - The settling run lasts at least 15 us past the step, its final value is
        the operating point at 0.1 mA, and a run still outside the band reports
        a figure above the limit.
-     - The step bench runs 16 us past the step with the final value from the
-       op at 0.1 mA, and ``tests/test_measure.py`` holds a slow case outside the
+     - The step bench runs 16 us past the step. Its final value is the mean
+       of VOUT from 28 to 30 us of a power-up transient held at 0.1 mA, since an
+       op of the regulator can reach the string's second solution, and ``tests/test_measure.py`` holds a slow case outside the
        band at the end (reported at ten times the run's length) and one just
        inside.
    * - DR13
@@ -297,10 +300,10 @@ Review of the booster's dead zone
 ---------------------------------
 
 The dead zone replaces the plan's balanced booster, so it had a review round
-of its own. One reviewer with no part in the change read the requirements, the
-plan, this record and the design description, and ran decks of the schematic
-netlist in the kit's compatibility mode, with every operating point taken from
-a power-up transient. The decks are not kept in the project. Five other hunted
+of its own, with no part in the change. It was reviewed by reading the
+requirements, the plan, this record and the design description, and by running
+decks of the schematic netlist in the kit's compatibility mode, with every
+operating point taken from a power-up transient. The decks are not kept in the project. Five other hunted
 cases held: the booster carries at most 1.9 nA at rest at every corner, VIN and
 load, steps of 5 uA to 2 mA at 100 pF show no limit cycle, a 10 to 0 mA release
 leaves no latch and the detector's source is back within 0.1 mV by 3 us, a

@@ -5,7 +5,7 @@
 
 The first command installs the pinned Python packages and builds every layout, schematic netlist and testbench into `build/`. The second runs the tests.
 
-jurycell-ldo is a library of SKY130 analog layout primitives drawn with klayout.db from the project's own device generators, a set of fixed-point sizing operators that size transistors by simulation, and a capless LDO (VIN 1.5 to 1.95 V, VOUT 1.2 V, 0 to 10 mA) built from them. This release holds the device generators, the six primitive families at three sizes each, the sizing engine with its operators OPW, OPVG and OPVGD ([doc/sizing.md](doc/sizing.md)), and the regulator's design plan, schematic, testbenches and layout ([doc/ldo_design.md](doc/ldo_design.md), [doc/ldo_layout.md](doc/ldo_layout.md)), judged on its extracted netlist. Every item not built or not met yet is listed in `signoff/pending`.
+jurycell-ldo is a library of SKY130 analog layout primitives drawn with klayout.db from the project's own device generators, a set of fixed-point sizing operators that size transistors by simulation, and a capless LDO (VIN 1.5 to 1.95 V, VOUT 1.2 V, 0 to 10 mA) built from them. This release holds the device generators, the six primitive families at three sizes each, the sizing engine with its operators OPW, OPVG and OPVGD (see [Sizing engine](doc/sizing.md)), and the regulator's design plan, schematic, testbenches and layout, judged on its extracted netlist (see [Regulator design](doc/ldo_design.md) and [Regulator layout](doc/ldo_layout.md)). Every item not built or not met yet is listed in `signoff/pending`.
 
 ## Sign-off
 
@@ -80,7 +80,7 @@ Each bench figure is compared once with a second calculation in `tests/test_benc
 
 ## Regulator
 
-The regulator's sizes come from a design graph evaluated with the operators at ss, -40 C and VIN 1.5 V. `python -m jurycell.sizing.ldo_plan` writes the sizing table `design/ldo.sizes.json` and its record [doc/ldo_plan.md](doc/ldo_plan.md), and `python -m jurycell.regulator` draws `xschem/ldo_amplifier.sch` and `xschem/ldo.sch` from the table. The symbol `xschem/ldo.sym` is hand-drawn. Tests fail when a committed table, schematic or netlist differs from a fresh run.
+The regulator's sizes come from a design graph evaluated with the operators at ss, -40 C and VIN 1.5 V. `python -m jurycell.sizing.ldo_plan` writes the sizing table `design/ldo.sizes.json` and its record [Error amplifier and regulator design plan](doc/ldo_plan.md), and `python -m jurycell.regulator` draws `xschem/ldo_amplifier.sch` and `xschem/ldo.sch` from the table. The symbol `xschem/ldo.sym` is hand-drawn. Tests fail when a committed table, schematic or netlist differs from a fresh run.
 
 | bench | runs | prints |
 | --- | --- | --- |
@@ -90,9 +90,9 @@ The regulator's sizes come from a design graph evaluated with the operators at s
 | mc | power-up, then 0 and 10 mA for one mismatch sample | vout_ok |
 | startup | VIN from 0 to 1.5 V in 1 us with VREF present | startup_us |
 
-The settling and start-up times are measured by `python -m jurycell.measure` from the waveforms that the step and startup benches write, as the benches' post scripts. A waveform still outside its band at the end of the run reports ten times the run's length, so it cannot pass a limit. `signoff run signoff/ldo.toml` ends SIGNOFF OPEN, because the regulator is not laid out yet, the undershoot rows miss by 6.0 and 0.7 mV at ss, 125 C, and the pass_half_width fault is not caught. The worst figure of every row is in [doc/ldo_design.md](doc/ldo_design.md).
+The settling and start-up times are measured by `python -m jurycell.measure` from the waveforms that the step and startup benches write, as the benches' post scripts. A waveform still outside its band at the end of the run reports ten times the run's length, so it cannot pass a limit. `signoff run signoff/ldo.toml` judges the rows on the extracted netlist and ends SIGNOFF OPEN, because the undershoot rows miss by 28.1 and 30.8 mV at ss, 125 C, VIN 1.5 V, the overshoot and load-train rows have no bench yet, and the pass_half_width fault is not caught. The worst figure of every row is in [Regulator design](doc/ldo_design.md).
 
-The amplifier's own benches (gain against output level, the no-load rule, offset, gm_ea, supply and adaptive-bias currents, the adaptive bias's response and the sink current against the booster's standing current) run outside sign-off with `python -m jurycell.amplifier_benches`, which writes [doc/amplifier_benches.md](doc/amplifier_benches.md). The two-node load-step model that sized the booster is described in [doc/step_model.md](doc/step_model.md).
+The amplifier's own benches (gain against output level, the no-load rule, offset, gm_ea, supply and adaptive-bias currents, the adaptive bias's response and the sink current against the booster's standing current) run outside sign-off with `python -m jurycell.amplifier_benches`, which writes [Error amplifier benches](doc/amplifier_benches.md). The two-node load-step model that sized the booster is described in [Load-step model](doc/step_model.md).
 
 ## Layout checks
 
@@ -111,5 +111,5 @@ The amplifier's own benches (gain against output level, the no-load rule, offset
 | xschem/ | generated cell schematics and symbols, testbenches in `tb/` |
 | design/ | size tables, pass-finger tables |
 | signoff/ | sign-off configurations, locked limits, pending list |
-| tests/ | tests, with own inputs in `tests/cases` and taken files in `tests/fixtures` |
+| tests/ | tests, with own inputs in `tests/cases` (nothing is taken from elsewhere yet, so there is no `tests/fixtures`) |
 | doc/ | design review table, sizing engine, generated mirror table and speed figures, regulator design, plan record, amplifier benches, load-step model |
