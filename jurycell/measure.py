@@ -46,7 +46,7 @@ def read_waveform(path):
 
 
 def read_value(path):
-    """The number on the one line of a file that the bench writes with echo."""
+    """The number that ends the one line of a file that the bench writes with echo."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no value file {path}")

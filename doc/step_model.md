@@ -93,7 +93,7 @@ The small-signal side is checked against the second review's `tests/cases/review
 
 `python -m jurycell.sizing.step_model design` runs the design of the sizing table in the model at the four corners below, with C_LOAD 0 and 100 pF and the load step of the comparison. It took 26 s. CC, C_OUT and C_b are 10, 22 and 3 units of 30 x 30 um cap_mim_m3_1 at 1.8228 pF each (18.23, 40.10 and 5.47 pF), K is the 16 booster_output fingers over the one booster_diode, and the sink ratio is 2. The mirror input carries K + 1 unit gates of 5 fF as in the sizing study below, and the detector keeps the law, n, I_spec, C_s and clamp of the Elements table.
 
-The amplifier and the detector come from the regulator's netlist `build/netlist/ldo.spice` (written by `make netlists`) at 0.1 mA, one ngspice start per corner. A plain op of the regulator can land on a second solution with VOUT near -17 V, where the string's res_xhigh_po body has turned to a negative resistance. The deck therefore ramps VIN from 0 in 1 us, runs a transient with `uic` for 30 us, and takes every value at its end. A point is refused unless VOUT lies within 1.0 to 1.4 V and moved by less than 1 mV over the last microsecond. gm_ea is the gm of input_sense (`@m.xdut.xamplifier.xminput_sense.msky130_fd_pr__nfet_01v8[gm]`). Both amplifier limits take the current of fold_output, and the detector's rest current is the current of detector. g_o stays at 10 nS.
+The amplifier and the detector come from the regulator's netlist `build/netlist/ldo.spice` (written by `make netlists`) at 0.1 mA, one ngspice start per corner. A plain op of the regulator can land on the string's second solution (Regulator design, section Simulation hazards), so the deck ramps VIN from 0 in 1 us, runs a transient with `uic` for 30 us, and takes every value at its end. A point is refused unless VOUT lies within 1.0 to 1.4 V and moved by less than 1 mV over the last microsecond. gm_ea is the gm of input_sense (`@m.xdut.xamplifier.xminput_sense.msky130_fd_pr__nfet_01v8[gm]`). Both amplifier limits take the current of fold_output, and the detector's rest current is the current of detector. g_o stays at 10 nS.
 
 | corner | VIN | VOUT | gm_ea | sink and source limit | detector rest current | tail current | tail over detector |
 | --- | --- | --- | --- | --- | --- | --- | --- |
