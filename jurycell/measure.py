@@ -87,6 +87,70 @@ def settling_time(times, values, final, band, start):
     return max(crossing, start) - start
 
 
+def _check_run(times, values, start):
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError(f"{len(times)} times against {len(values)} values")
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise MeasureError("time does not increase")
+    if not times[0] <= start < times[-1]:
+        raise MeasureError(f"start {start!r} s lies outside the run "
+                           f"({times[0]!r} to {times[-1]!r} s)")
+
+
+def dips(times, values, start, level, depth, rebound):
+    """Minima after start that lie more than depth below level, as (time, value).
+
+    A minimum ends when the waveform rises more than rebound above it, and the next
+    one begins once it has fallen more than rebound below the highest point since.
+    """
+    if not (depth > 0 and rebound > 0):
+        raise MeasureError(f"depth {depth!r} and rebound {rebound!r} must be positive")
+    _check_run(times, values, start)
+    found = []
+    lowest = None
+    highest = None
+    for time, value in zip(times, values):
+        if time < start:
+            continue
+        if lowest is None:
+            highest = value if highest is None else max(highest, value)
+            if value < highest - rebound:
+                lowest = (time, value)
+        elif value < lowest[1]:
+            lowest = (time, value)
+        elif value > lowest[1] + rebound:
+            if lowest[1] < level - depth:
+                found.append(lowest)
+            lowest, highest = None, value
+    if lowest is not None and lowest[1] < level - depth:
+        found.append(lowest)
+    return found
+
+
+def falling_window(times, values, start, threshold):
+    """From the highest point after start to the first fall below threshold, in s.
+
+    A waveform that never falls below threshold again gives the end of the run.
+    """
+    _check_run(times, values, start)
+    after = [k for k, time in enumerate(times) if time >= start]
+    peak = max(after, key=lambda k: values[k])
+    if values[peak] <= threshold:
+        raise MeasureError(f"the waveform stays at or below {threshold!r} after {start!r} s")
+    for k in range(peak, len(times)):
+        if values[k] < threshold:
+            return times[peak], times[k]
+    return times[peak], times[-1]
+
+
+def largest_departure(times, values, rest, begin, end):
+    """Largest distance of the waveform from rest between begin and end."""
+    inside = [abs(value - rest) for time, value in zip(times, values) if begin <= time <= end]
+    if not inside:
+        raise MeasureError(f"no point between {begin!r} and {end!r} s")
+    return max(inside)
+
+
 def settling(folder):
     times, values = read_waveform(Path(folder) / "settling.txt")
     final = read_value(Path(folder) / "settling_final.txt")

@@ -10,10 +10,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from jurycell import measure
 from jurycell.spice.library import SPICEINIT, check_corner
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "ldo_benches"
+REVIEW_CASES = ROOT / "tests" / "cases" / "transient_review"
 NETLIST = ROOT / "build" / "netlist" / "ldo.spice"
 BENCHES = ROOT / "build" / "benches"
 
@@ -36,6 +38,20 @@ STEP_START = 31e-6
 STEP_RAMP = 100e-9
 STEP_RISE = 9.9e-3
 STEP_LOAD_CAPACITANCE = 1e-15
+RELEASE_START = 40e-6
+RELEASE_END = 46e-6
+RELEASE_FALL = 10e-3
+TRAIN_START = 31e-6
+# the combination that train.cir runs, and the eight that the bench prints
+TRAIN_CASE = ("0", "5e-7", "100p")
+TRAIN_CASES = 8
+# the plan's settling band and row, and a mirror node at rest moves by less than this
+RECOVERY_BAND = 6e-3
+RECOVERY_LIMIT = 5e-6
+REST_TOLERANCE = 0.02
+# a dip counts 20 mV below the settled level, parted from the last by a 20 mV rise
+DIP_DEPTH = 0.02
+DIP_REBOUND = 0.02
 # the kit's typical MIM density, which every process section here includes
 MIM_DENSITY = 2e-15
 
@@ -78,8 +94,8 @@ def bench_body(name, folder=BENCHES):
     return lines[starts[0] + 1:ends[0]]
 
 
-def template(name):
-    return (CASES / f"{name}.cir").read_text().splitlines()
+def template(name, folder=CASES):
+    return (folder / f"{name}.cir").read_text().splitlines()
 
 
 def schematic():
@@ -197,6 +213,50 @@ def undershoot(times, values, start):
         raise CheckError(f"the waveform does not span the step at {start:g} s")
     lowest = np.argmin(np.where(after, values, np.inf))
     return values[~after][-1] - values[lowest], times[lowest]
+
+
+def overshoot(times, values, start, end):
+    """Highest value from start to end less the value 10 ns before start, and its time."""
+    inside = (times >= start) & (times <= end)
+    if not inside.any() or times[0] > start - 10e-9:
+        raise CheckError(f"the waveform does not span {start:g} to {end:g} s")
+    highest = np.argmax(np.where(inside, values, -np.inf))
+    return values[highest] - np.interp(start - 10e-9, times, values), times[highest]
+
+
+def released_charge(time):
+    """Charge the load stops drawing from the release's start to time."""
+    elapsed = max(0.0, time - RELEASE_START)
+    if elapsed <= STEP_RAMP:
+        return RELEASE_FALL * elapsed ** 2 / (2 * STEP_RAMP)
+    return RELEASE_FALL * (elapsed - STEP_RAMP / 2)
+
+
+def train_cases(text):
+    """The bench's deviation of each train, keyed by low current, period and capacitance."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("train at "):
+            continue
+        match = re.fullmatch(r"train at (\S+) A,? period (\S+) s,? (\S+): (\S+) mV", line.strip())
+        if not match:
+            raise CheckError(f"cannot read the train line {line!r}")
+        try:
+            found[match.group(1, 2, 3)] = float(match.group(4))
+        except ValueError:
+            raise CheckError(f"not a number in the train line {line!r}") from None
+    if len(found) != TRAIN_CASES:
+        raise CheckError(f"the bench printed {len(found)} trains, expected {TRAIN_CASES}")
+    return found
+
+
+def train_deviation(times, values, start, end):
+    """Largest distance from the value 10 ns before start, from start to end."""
+    inside = (times >= start) & (times <= end)
+    if not inside.any() or times[0] > start - 10e-9:
+        raise CheckError(f"the waveform does not span {start:g} to {end:g} s")
+    level = np.interp(start - 10e-9, times, values)
+    return np.max(np.abs(values[inside] - level)), level
 
 
 def load_charge(time):
@@ -351,6 +411,9 @@ def runs(tmp_path_factory):
                                   [".param iload=0 cload=100p"]),
         "step_bench": deck(FAST_HOT, bench_body("step")),
         "undershoot": deck(FAST_HOT, template("undershoot")),
+        "train": deck(FAST_HOT, template("train")),
+        "release_review": deck(FAST_HOT, template("release", REVIEW_CASES)),
+        "step_review": deck(FAST_HOT, template("step_dips", REVIEW_CASES)),
         "dc_bench": deck(FAST_HOT, bench_body("dc")),
         "iq": deck(FAST_HOT, template("iq"), [".save v(vout) " + " ".join(branches)]),
         "startup_bench": deck(SLOW_COLD, bench_body("startup")),
@@ -666,3 +729,115 @@ def test_startup_matches_a_forward_scan(runs):
           f"{1e6 * second:.4f} us, difference {bench - 1e6 * second:+.4f} us, "
           f"time step {1e9 * step:.2f} ns")
     assert startups_agree(bench, second, step), (bench, second, step)
+
+
+def test_overshoot_matches_the_waveform_and_the_release_bound(runs):
+    bench = figure(runs["step_bench"].wait(), "overshoot_mv")
+    run = runs["release_review"]
+    run.wait()
+    columns = read_columns(run.folder / "release_1f.txt")
+    times, vout = columns["time"], columns["v(vout)"]
+    check_level(np.interp(RELEASE_START - 10e-9, times, vout), "just before the release")
+    second, peak = overshoot(times, vout, RELEASE_START, RELEASE_END)
+    capacitance = output_capacitance(schematic()) + STEP_LOAD_CAPACITANCE
+    # Had the pass current stayed at 10 mA, all the charge that the load stopped drawing
+    # would have gone onto C_OUT and the load's capacitance, so the rise is at most that.
+    bound = released_charge(peak) / capacitance
+    print(f"overshoot_mv at {FAST_HOT}: bench {bench:.3f} mV, waveform {1e3 * second:.3f} mV, "
+          f"difference {bench - 1e3 * second:+.4f} mV; peak at "
+          f"{1e9 * (peak - RELEASE_START):.1f} ns after the release, bound {1e3 * bound:.0f} mV")
+    assert undershoots_agree(bench, 1e3 * second), (bench, 1e3 * second)
+    assert within_bound(bench, 1e3 * bound), (bench, 1e3 * bound)
+
+
+def test_train_matches_the_waveform_and_the_worst_of_the_eight(runs):
+    output = runs["step_bench"].wait()
+    bench = figure(output, "train_mv")
+    cases = train_cases(output)
+    run = runs["train"]
+    run.wait()
+    times, values = read_table(run.folder / "train.txt", 2)
+    end = TRAIN_START + 10 * float(TRAIN_CASE[1])
+    second, level = train_deviation(times, values, TRAIN_START, end)
+    check_level(level, "before the train")
+    print(f"train at {FAST_HOT}: bench {cases[TRAIN_CASE]:.3f} mV for low {TRAIN_CASE[0]} A, "
+          f"period {TRAIN_CASE[1]} s, {TRAIN_CASE[2]}; waveform {1e3 * second:.3f} mV; "
+          f"train_mv {bench:.3f} mV, largest of the eight {max(cases.values()):.3f} mV")
+    assert undershoots_agree(cases[TRAIN_CASE], 1e3 * second), (cases[TRAIN_CASE], second)
+    assert bench == pytest.approx(max(cases.values()), abs=1e-3)
+
+
+def test_release_of_a_fall_gives_a_negative_overshoot():
+    times = np.array([39.9e-6, 39.99e-6, 40.1e-6, 41e-6])
+    value, _ = overshoot(times, np.array([1.2, 1.2, 1.15, 1.19]), RELEASE_START, RELEASE_END)
+    assert value == pytest.approx(-0.01)
+    assert not within_bound(1e3 * value, 100)
+    value, peak = overshoot(times, np.array([1.2, 1.2, 1.45, 1.3]), RELEASE_START, RELEASE_END)
+    assert value == pytest.approx(0.25) and peak == 40.1e-6
+
+
+def test_released_charge_of_the_ramp():
+    assert released_charge(RELEASE_START + STEP_RAMP) == pytest.approx(0.5e-9)
+    assert released_charge(RELEASE_START + 1e-6) == pytest.approx(9.5e-9)
+    assert released_charge(RELEASE_START - 1e-6) == 0
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("train at 0 A period 1e-6 s 1f: 12.5 mV\n", "expected 8"),
+    ("train at 0 A period 1e-6 s 1f: abc mV\n", "not a number"),
+    ("train at 0 A period 1e-6 1f: 12.5 mV\n", "cannot read"),
+])
+def test_garbled_or_missing_train_lines_are_refused(text, reason):
+    with pytest.raises(CheckError, match=reason):
+        train_cases(text)
+
+
+def test_train_deviation_takes_either_sign():
+    times = np.array([30.9e-6, 30.99e-6, 31.2e-6, 31.5e-6, 32e-6])
+    above, _ = train_deviation(times, np.array([1.2, 1.2, 1.1, 1.5, 1.2]), TRAIN_START, 32e-6)
+    below, _ = train_deviation(times, np.array([1.2, 1.2, 1.5, 0.8, 1.2]), TRAIN_START, 32e-6)
+    assert above == pytest.approx(0.3) and below == pytest.approx(0.4)
+
+
+# cases of the review of transient paths in both directions
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss (DR15): after a 10 to 0 mA release at ff, 125 C, VIN 1.95 V the dead-zone "
+    "booster fires while VOUT falls back from above 1.2 V, so VOUT takes more than 5 us to "
+    "come back within 6 mV"))
+@pytest.mark.parametrize("capacitance", ["1f", "100p"])
+def test_release_recovers_with_the_booster_at_rest(runs, capacitance):
+    run = runs["release_review"]
+    no_load = figure(run.wait(), "no_load")
+    check_level(no_load, "at no load")
+    columns = read_columns(run.folder / f"release_{capacitance}.txt")
+    times, vout = columns["time"], columns["v(vout)"]
+    mirror = columns["v(xdut.xamplifier.bx)"]
+    check_level(np.interp(RELEASE_START - 10e-9, times, vout), "just before the release")
+    recovery = measure.settling_time(list(times), list(vout), no_load, RECOVERY_BAND,
+                                     RELEASE_START)
+    begin, end = measure.falling_window(list(times), list(vout), RELEASE_START, 1.2)
+    rest = np.interp(RELEASE_START - 10e-9, times, mirror)
+    departure = measure.largest_departure(list(times), list(mirror), rest, begin, end)
+    print(f"release with {capacitance} at {FAST_HOT}: back within 6 mV of {no_load:.4f} V "
+          f"after {1e6 * recovery:.2f} us; bx from {rest:.4f} V moves {1e3 * departure:.1f} mV "
+          f"between the peak at {1e6 * (begin - RELEASE_START):.3f} us and "
+          f"{1e6 * (end - RELEASE_START):.3f} us after the release")
+    assert recovery <= RECOVERY_LIMIT, recovery
+    assert departure <= REST_TOLERANCE, departure
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss (DR16): a 0.1 to 10 mA step with 100 pF at ff, 125 C, VIN 1.95 V dips twice, "
+    "since the dead-zone booster overcorrects and VOUT rebounds before the second dip"))
+def test_step_dips_once(runs):
+    run = runs["step_review"]
+    run.wait()
+    times, vout = read_table(run.folder / "step_dips.txt", 2)
+    level = np.interp(39.9e-6, times, vout)
+    check_level(level, "at 10 mA")
+    found = measure.dips(list(times), list(vout), STEP_START, level, DIP_DEPTH, DIP_REBOUND)
+    print(f"step with 100 pF at {FAST_HOT}: settled at {level:.4f} V, dips "
+          + ", ".join(f"{value:.4f} V at {1e9 * (time - STEP_START):.0f} ns"
+                      for time, value in found))
+    assert len(found) == 1, found

@@ -76,3 +76,95 @@ def test_command_prints_the_figure_and_fails_without_files(tmp_path, capsys):
     assert measure.main(["settling", "--folder", str(tmp_path)]) == 0
     assert capsys.readouterr().out.startswith("settling_no_load_us = 2.81")
     assert measure.main(["startup", "--folder", str(tmp_path)]) == 1
+
+
+# dips after a load step
+
+def step_response(dip_levels, rebound_levels, level=1.2, step=1e-9):
+    """A waveform that falls to each dip and rises to the following rebound in turn,
+    then settles at level, in straight segments of 20 ns from 1 us on."""
+    corners = [level]
+    for k, low in enumerate(dip_levels):
+        corners.append(low)
+        corners.append(rebound_levels[k] if k < len(rebound_levels) else level)
+    times, values = [0.0], [level]
+    t = 1e-6
+    for a, b in zip(corners, corners[1:]):
+        for j in range(1, 21):
+            times.append(t + j * step)
+            values.append(a + (b - a) * j / 20)
+        t += 20 * step
+    times.append(t + 1e-6)
+    values.append(level)
+    return times, values
+
+
+def test_one_dip_with_a_plain_recovery():
+    times, values = step_response([1.012], [])
+    found = measure.dips(times, values, 1e-6, 1.2, 0.02, 0.02)
+    assert [round(v, 6) for _, v in found] == [1.012]
+
+
+def test_rebound_between_two_dips_counts_both_in_either_order():
+    for first, second in ((1.012, 1.080), (1.080, 1.012)):
+        times, values = step_response([first, second], [1.154])
+        found = measure.dips(times, values, 1e-6, 1.2, 0.02, 0.02)
+        assert [round(v, 6) for _, v in found] == [first, second]
+
+
+def test_dip_just_past_the_depth_counts_and_just_inside_does_not():
+    past = step_response([1.012, 1.2 - 0.0201], [1.195])
+    inside = step_response([1.012, 1.2 - 0.0199], [1.195])
+    assert len(measure.dips(*past, 1e-6, 1.2, 0.02, 0.005)) == 2
+    assert len(measure.dips(*inside, 1e-6, 1.2, 0.02, 0.005)) == 1
+
+
+def test_rebound_just_past_the_limit_splits_and_just_under_does_not():
+    past = step_response([1.012, 1.080], [1.080 + 0.0201])
+    under = step_response([1.012, 1.080], [1.080 + 0.0199])
+    assert len(measure.dips(*past, 1e-6, 1.2, 0.02, 0.02)) == 2
+    assert len(measure.dips(*under, 1e-6, 1.2, 0.02, 0.02)) == 1
+
+
+@pytest.mark.parametrize("times, values, start", [
+    ([0.0, 1e-9, 2e-9], [1.2, 1.1], 0.0),
+    ([0.0, 2e-9, 1e-9], [1.2, 1.1, 1.0], 0.0),
+    ([0.0, 1e-9, 2e-9], [1.2, 1.1, 1.0], 3e-9),
+    ([0.0], [1.2], 0.0),
+])
+def test_garbled_waveform_fails_the_dip_count(times, values, start):
+    with pytest.raises(measure.MeasureError):
+        measure.dips(times, values, start, 1.2, 0.02, 0.02)
+
+
+def test_dip_count_needs_positive_depth_and_rebound():
+    times, values = step_response([1.012], [])
+    with pytest.raises(measure.MeasureError, match="positive"):
+        measure.dips(times, values, 1e-6, 1.2, 0.0, 0.02)
+    with pytest.raises(measure.MeasureError, match="positive"):
+        measure.dips(times, values, 1e-6, 1.2, 0.02, -0.02)
+
+
+# the booster's mirror node while VOUT falls back
+
+def test_falling_window_runs_from_the_peak_to_the_threshold():
+    times = [0.0, 1e-6, 2e-6, 3e-6, 4e-6]
+    values = [1.2, 1.6, 1.4, 1.19, 1.2]
+    assert measure.falling_window(times, values, 0.5e-6, 1.2) == (1e-6, 3e-6)
+    assert measure.falling_window(times[:3], values[:3], 0.5e-6, 1.2) == (1e-6, 2e-6)
+    with pytest.raises(measure.MeasureError, match="stays at or below"):
+        measure.falling_window(times, [1.2, 1.1, 1.0, 1.1, 1.2], 0.5e-6, 1.2)
+
+
+def test_largest_departure_takes_either_sign_in_either_order():
+    times = [0.0, 1e-6, 2e-6, 3e-6]
+    assert measure.largest_departure(times, [0.08, 0.33, 0.05, 0.08], 0.08, 0, 3e-6) == \
+        pytest.approx(0.25)
+    assert measure.largest_departure(times, [0.08, 0.05, 0.33, 0.08], 0.08, 0, 3e-6) == \
+        pytest.approx(0.25)
+    assert measure.largest_departure(times, [0.08, -0.3, 0.1, 0.08], 0.08, 0, 3e-6) == \
+        pytest.approx(0.38)
+    assert measure.largest_departure(times, [0.08, 0.33, 0.05, 0.08], 0.08, 2e-6, 3e-6) == \
+        pytest.approx(0.03)
+    with pytest.raises(measure.MeasureError, match="no point"):
+        measure.largest_departure(times, [0.08] * 4, 0.08, 3.5e-6, 4e-6)
