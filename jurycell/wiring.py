@@ -7,7 +7,7 @@ import tempfile
 from pathlib import Path
 
 from .extracted import NetlistError, extract, renamed
-from .regulator import REGULATOR_PORTS
+from .ldo.topology import REGULATOR_PORTS
 from .spice.library import SPICEINIT
 
 LIMIT_MV = 15.0

@@ -144,14 +144,14 @@ def test_merged_netlist_simulates_as_magic_wrote_it(tmp_path):
     The tolerances are tight because the finger-by-finger netlist, at ngspice's defaults,
     ended its gmin stepping 4 mA out of balance at the supply.
     """
-    from jurycell import regulator
     from jurycell.layout import ldo
+    from jurycell.ldo import topology
     from jurycell.spice.library import SPICEINIT
     (tmp_path / ".spiceinit").write_text(SPICEINIT)
     gds = tmp_path / "ldo.gds"
-    ldo.build(regulator.load()).write(str(gds))
+    ldo.build(topology.load()).write(str(gds))
     raw = extracted.extract(gds, "ldo", tmp_path)
-    order = regulator.REGULATOR_PORTS
+    order = topology.REGULATOR_PORTS
     (tmp_path / "raw.spice").write_text(extracted.renamed(raw, "ldo", order))
     (tmp_path / "merged.spice").write_text(merge(raw, "ldo", order))
     lib = Path(extracted.os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / \
@@ -180,10 +180,10 @@ def test_merged_netlist_simulates_as_magic_wrote_it(tmp_path):
 @pytest.mark.skipif(not shutil.which("magic"), reason="needs magic")
 def test_rc_extraction_merges_to_few_instances(tmp_path):
     """With wiring resistance, parallel fingers would have to share their nodes to be merged."""
-    from jurycell import regulator
     from jurycell.layout import ldo
+    from jurycell.ldo import topology
     gds = tmp_path / "ldo.gds"
-    ldo.build(regulator.load()).write(str(gds))
+    ldo.build(topology.load()).write(str(gds))
     raw = extracted.extract(gds, "ldo", tmp_path, mode="rc")
     groups = set()
     for line in extracted.logical_lines(raw):

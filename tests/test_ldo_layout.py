@@ -7,15 +7,15 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from jurycell import regulator
 from jurycell.layout import ldo
 from jurycell.layout.checks import check_cell
 from jurycell.layout.devices import new_layout
 from jurycell.layout.primitives.mirror import group, spread
 from jurycell.layout.tech import LAYERS
+from jurycell.ldo import topology
 
 ROOT = Path(__file__).resolve().parents[1]
-TABLE = regulator.load()
+TABLE = topology.load()
 
 
 @pytest.fixture(scope="module")
@@ -71,7 +71,7 @@ def test_group_refuses_three_odd_devices_and_empty_ones():
 
 def test_every_amplifier_device_has_a_row():
     placed = [name for row in ldo.ROWS for name in row]
-    assert sorted(placed) == sorted(regulator.AMPLIFIER_FETS)
+    assert sorted(placed) == sorted(topology.AMPLIFIER_FETS)
     assert len(placed) == len(set(placed))
 
 
@@ -123,7 +123,7 @@ def test_ports_are_labelled_on_metal_in_the_top_cell(built):
         spec = LAYERS[key]
         for shape in top.shapes(layout.layer(spec.number, spec.datatype)).each(db.Shapes.STexts):
             found.add(shape.text.string)
-    assert found == set(regulator.REGULATOR_PORTS)
+    assert found == set(topology.REGULATOR_PORTS)
 
 
 def test_pass_fingers_in_the_layout_match_the_table(built):

@@ -9,10 +9,11 @@ from pathlib import Path
 import pytest
 
 from jurycell import regulator
+from jurycell.ldo import topology
 from jurycell.schematic import symbol
 
 ROOT = Path(__file__).resolve().parents[1]
-TABLE = regulator.load()
+TABLE = topology.load()
 
 
 def xschem_netlist(sch, out_dir):
@@ -110,18 +111,18 @@ def test_bad_table_is_refused(tmp_path, damage, message):
     damage(table)
     path = tmp_path / "sizes.json"
     path.write_text(json.dumps(table))
-    with pytest.raises(regulator.TableError, match=message):
+    with pytest.raises(topology.TableError, match=message):
         regulator.write_all(tmp_path / "out", path)
 
 
 def test_missing_or_garbled_table_is_refused(tmp_path):
-    with pytest.raises(regulator.TableError, match="no sizing table"):
-        regulator.load(tmp_path / "absent.json")
+    with pytest.raises(topology.TableError, match="no sizing table"):
+        topology.load(tmp_path / "absent.json")
     (tmp_path / "bad.json").write_text("{devices: ")
-    with pytest.raises(regulator.TableError, match="not JSON"):
-        regulator.load(tmp_path / "bad.json")
+    with pytest.raises(topology.TableError, match="not JSON"):
+        topology.load(tmp_path / "bad.json")
 
 
 def test_symbol_pins_follow_the_subcircuit_ports():
-    text = symbol("ldo_amplifier", {"ports": regulator.AMPLIFIER_PORTS})
-    assert re.findall(r"name=(\w+) dir=inout", text) == regulator.AMPLIFIER_PORTS
+    text = symbol("ldo_amplifier", {"ports": topology.AMPLIFIER_PORTS})
+    assert re.findall(r"name=(\w+) dir=inout", text) == topology.AMPLIFIER_PORTS

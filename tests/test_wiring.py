@@ -5,9 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from jurycell import regulator, wiring
+from jurycell import wiring
 from jurycell.layout import ldo
 from jurycell.layout.primitives import pass_array
+from jurycell.ldo import topology
 from jurycell.wiring import WiringError, drops, node_voltages
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -110,7 +111,7 @@ def hand_vin_drop_mv(table):
 @pytest.mark.skipif(not shutil.which("magic") or not shutil.which("ngspice"),
                     reason="needs magic and ngspice")
 def test_vin_drop_agrees_with_a_hand_calculation(tmp_path):
-    table = regulator.load()
+    table = topology.load()
     gds = tmp_path / "ldo.gds"
     ldo.build(table).write(str(gds))
     measured = wiring.measure(gds, work=tmp_path / "work")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import regulator as topology
+from ..ldo import topology
 from .devices import Drawing, RowSpec, new_layout
 from .primitives import diffpair, divider, mimcap, mirror, pass_array
 from .primitives.guard_ring import RING_WIDTH

@@ -105,6 +105,7 @@ The amplifier's own benches (gain against output level, the no-load rule, offset
 | jurycell/layout/ | layer and rule table, device generators, primitives, checks |
 | jurycell/spice/ | libngspice session, model bins, plain .op re-check, resistor and MiM values |
 | jurycell/sizing/ | operators, design graph, mirror table, speed benchmark, regulator design plan, pass tables and load-step model |
+| jurycell/ldo/ | regulator topology (device nets and ports) and the sizing-table reader |
 | jurycell/regulator.py | regulator and amplifier schematics from the sizing table |
 | jurycell/measure.py | settling and start-up times for the regulator's benches |
 | jurycell/amplifier_benches.py | amplifier benches outside sign-off |

@@ -1,6 +1,6 @@
 # Regulator layout
 
-The top cell `ldo` is drawn by `python -m jurycell.layout.ldo` (called by `make layout`) from the sizing table `design/ldo.sizes.json` and the device list of `jurycell.regulator`, so the layout, the schematic and the plan always hold the same sizes. It is built only from the project's primitives: the ABBA pair and matched mirror generators for the amplifier, the pass-device array, the MiM arrays for CC, C_OUT and the booster capacitor, the res_xhigh_po body of the divider family for the string and the bias resistor, and a closed tap ring around every row and resistor and around every MiM array but the one that stands over the rows. There is one ground, VSS, which every p-tap ring and the substrate share.
+The top cell `ldo` is drawn by `python -m jurycell.layout.ldo` (called by `make layout`) from the sizing table `design/ldo.sizes.json` and the device list of `jurycell.ldo.topology`, so the layout, the schematic and the plan always hold the same sizes. It is built only from the project's primitives: the ABBA pair and matched mirror generators for the amplifier, the pass-device array, the MiM arrays for CC, C_OUT and the booster capacitor, the res_xhigh_po body of the divider family for the string and the bias resistor, and a closed tap ring around every row and resistor and around every MiM array but the one that stands over the rows. There is one ground, VSS, which every p-tap ring and the substrate share.
 
 ## Floorplan
 
