@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .ldo.topology import AMPLIFIER_PORTS, REGULATOR_PORTS
 from .spice.library import SPICEINIT, LibraryError, check_corner, default_library
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -200,10 +201,11 @@ def library_lines(process, resistors="typical", library=None):
 
 # bench cell
 
-CELL_HEADER = ".subckt ldo VIN VOUT SENSE VREF VSS"
-CELL_AMPLIFIER = "xamplifier VIN GATE SENSE VREF VSS ldo_amplifier"
-BENCH_HEADER = ".subckt ldo_bench VIN VOUT SENSE VREF VSS GATE AVIN"
-BENCH_AMPLIFIER = "xamplifier AVIN GATE SENSE VREF VSS ldo_amplifier"
+CELL_HEADER = f".subckt ldo {' '.join(REGULATOR_PORTS)}"
+CELL_AMPLIFIER = f"xamplifier {' '.join(AMPLIFIER_PORTS)} ldo_amplifier"
+BENCH_HEADER = f".subckt ldo_bench {' '.join(REGULATOR_PORTS)} GATE AVIN"
+BENCH_AMPLIFIER = ("xamplifier " + " ".join("AVIN" if port == "VIN" else port
+                                            for port in AMPLIFIER_PORTS) + " ldo_amplifier")
 
 
 def bench_cell(netlist_text):

@@ -4,8 +4,9 @@ import math
 import numpy as np
 import pytest
 
+from jurycell.ldo.topology import TABLE
 from jurycell.sizing import pass_table
-from jurycell.sizing.pass_table import (NOTE, SIZES, PassTable, PassTableError, deck,
+from jurycell.sizing.pass_table import (NOTE, PassTable, PassTableError, deck,
                                         design_finger, load, specification_corners, table_path)
 from jurycell.sizing.step_model import (COMPARISON, SETTLING_LIMIT, UNDERSHOOT_LIMIT_MV,
                                         Amplifier, Booster, MarginUndefinedError, Regulator,
@@ -242,7 +243,7 @@ def test_unknown_corner_fails():
 
 
 def test_committed_tables_cover_the_specification_corners():
-    entry = json.loads(SIZES.read_text())["devices"]["pass"]
+    entry = json.loads(TABLE.read_text())["devices"]["pass"]
     for name, (process, temperature) in specification_corners().items():
         path = table_path(name)
         assert path.read_text().splitlines()[0] == NOTE
@@ -262,7 +263,7 @@ def test_table_of_another_finger_is_refused(tmp_path):
 # pass finger
 
 def test_finger_defaults_to_the_sizing_table():
-    entry = json.loads(SIZES.read_text())["devices"]["pass"]
+    entry = json.loads(TABLE.read_text())["devices"]["pass"]
     finger = design_finger()
     assert (finger.width, finger.length, finger.count) == (entry["w"], entry["l"], entry["m"])
     assert f"w={entry['w']:g} l={entry['l']:g} nf=1 m=1" in deck("tt", 27.0)
@@ -338,7 +339,7 @@ def test_design_point_of_an_unknown_corner_fails():
 
 
 def test_design_values_come_from_the_sizing_table(tmp_path):
-    entries = json.loads(SIZES.read_text())
+    entries = json.loads(TABLE.read_text())
     values = design_values()
     assert values.compensation == pytest.approx(
         entries["capacitors"]["compensation"]["m"] * 1.8228e-12, rel=1e-12)

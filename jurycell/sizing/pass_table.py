@@ -14,12 +14,12 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from spicelib import RawRead
 
+from ..ldo.topology import TABLE
 from ..spice.library import (EDGE_TOLERANCE, SPICEINIT, LibraryError, bins, check_corner,
                              inner_length_edges, width_range)
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "ldo.limits.toml"
-SIZES = ROOT / "design" / "ldo.sizes.json"
 FOLDER = ROOT / "design" / "pass_tables"
 MODEL = "pfet_01v8"
 DEVICE = f"sky130_fd_pr__{MODEL}"
@@ -54,7 +54,7 @@ class Finger:
 
 
 @lru_cache(maxsize=None)
-def design_finger(sizes=SIZES):
+def design_finger(sizes=TABLE):
     """The pass finger of the sizing table, entry devices.pass."""
     try:
         entry = json.loads(Path(sizes).read_text())["devices"]["pass"]

@@ -16,8 +16,9 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq, root
 
+from ..ldo.topology import TABLE
 from ..spice.library import SPICEINIT, LibraryError, check_corner, default_library
-from .pass_table import ROOT, SIZES, PassTable, PassTableError, specification_corners, table
+from .pass_table import ROOT, PassTable, PassTableError, specification_corners, table
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 UNDERSHOOT_LIMIT_MV = 200.0
@@ -754,7 +755,7 @@ class DesignValues:
     gain: float
 
 
-def design_values(sizes=SIZES):
+def design_values(sizes=TABLE):
     try:
         entries = json.loads(Path(sizes).read_text())
         capacitors, devices = entries["capacitors"], entries["devices"]
