@@ -1,51 +1,34 @@
 import argparse
-import concurrent.futures
 import math
-import os
-import re
-import subprocess
 import sys
-import tempfile
 import time
-import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .ldo.topology import AMPLIFIER_PORTS, REGULATOR_PORTS
-from .spice.library import SPICEINIT, LibraryError, check_corner, default_library
+from .benches.deck import (HOLD_CAPACITANCE, LOAD_CAPACITANCE, LOAD_TAPER, NETLIST,
+                           RES_HIGH_SWAPS, SERVO_GAIN, SERVO_SWING, STIFFNESS, SUPPLY_RISE,
+                           TRACKING, VREF, WINDOW, BenchError, Deck, Stretch, bench_cell,
+                           corner_by_name, read_netlist, specification_corners)
+from .benches.run import run_all
 
 ROOT = Path(__file__).resolve().parents[1]
-NETLIST = ROOT / "build" / "netlist" / "ldo.spice"
-LIMITS = ROOT / "signoff" / "ldo.limits.toml"
 DOC = ROOT / "doc" / "amplifier_benches.md"
 COMMAND = "python -m jurycell.amplifier_benches"
 
 SUPPLIES = (1.5, 1.95)
-VREF = 1.2
 LOADS = (0.0, 0.1e-3, 10e-3)
-LOAD_CAPACITANCE = 100e-12
-TIMEOUT = 600
 
 # power-up and settled stretches
-SUPPLY_RISE = 1e-6
 POWER_UP = 30e-6
 SETTLE = 20e-6
 RETURN_SETTLE = 40e-6
-WINDOW = 2e-6
-CONTROL_RAMP = 10e-9
 LOAD_RAMP = 1e-6
-LOAD_TAPER = 0.6
 VOLTAGE_DRIFT = 1e-6
 CURRENT_DRIFT = 1e-5
 CURRENT_FLOOR = 1e-15
 DIFFERENCE_DRIFT = 1e-3
-
-# held and pinned nodes
-STIFFNESS = 1e3
-TRACKING = 0.1
-HOLD_CAPACITANCE = 1e-9
 
 # small-signal steps
 PERTURBATION = 5e-6
@@ -66,8 +49,6 @@ LEVEL_RAMP = 1e-6
 SHIFT_RAMP = 0.1e-6
 # a gate pinned, held or frozen may be off by this much
 LEVEL_TOLERANCE = 1e-3
-SERVO_GAIN = 250.0
-SERVO_SWING = 0.3
 # DR8 gives the gate of a half-width pass device at 10 mA at the gain corner
 HALF_WIDTH_GATE = 0.29
 FULL_WIDTH_MARGIN = 0.040
@@ -111,263 +92,12 @@ VOUT_CURRENT = "i(vvout_meter)"
 PASS = {INPUT: -1.0, SUPPLY: -1.0}
 STRING = {INPUT: -1.0, SUPPLY: -1.0, VOUT_CURRENT: -1.0}
 
-# the res-high library swaps these files of the corner's section
-RES_HIGH_SWAPS = (
-    ("continuous/parameters_res_nom.spice", "continuous/parameters_res_high.spice"),
-    ("rescap/res_typical__cap_typical.spice", "rescap/res_high__cap_high.spice"),
-    ("rescap/res_typical__cap_typical__lin.spice", "rescap/res_high__cap_high__lin.spice"),
-)
-
-
-class BenchError(RuntimeError):
-    """A deck could not be built, ngspice failed, or a figure is missing, garbled or unsettled."""
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    temperature: float
-
-
-def specification_corners(limits=LIMITS):
-    """The corners of the locked limits in their order."""
-    try:
-        with open(limits, "rb") as handle:
-            entries = tomllib.load(handle).get("corner", [])
-    except FileNotFoundError:
-        raise BenchError(f"no locked limits at {limits}") from None
-    if not entries:
-        raise BenchError(f"{limits} lists no corner")
-    return tuple(Corner(e["name"], e["process"], float(e["temp"])) for e in entries)
-
-
-def corner_by_name(name, corners):
-    for corner in corners:
-        if corner.name == name:
-            return corner
-    raise BenchError(f"no corner {name!r} in the locked limits")
-
 
 def supply_name(vin):
     return f"{vin:g}".replace(".", "v")
 
 
-# model library
-
-def library_lines(process, resistors="typical", library=None):
-    """The cards of one process section of the kit library, with typical or high resistors.
-
-    The section's own cards are copied with absolute include paths instead of a .lib
-    card. A .lib card of sky130.lib.spice costs about 4 s a start, and the copied cards
-    load the same files in about 0.4 s.
-    """
-    if resistors not in ("typical", "high"):
-        raise BenchError(f"unknown resistor corner {resistors!r} (known: typical, high)")
-    try:
-        path = check_corner(process, library if library is not None else default_library())
-    except LibraryError as error:
-        raise BenchError(str(error)) from None
-    lines = path.read_text().splitlines()
-    try:
-        start = lines.index(f".lib {process}")
-        end = lines.index(f".endl {process}", start)
-    except ValueError:
-        raise BenchError(f"no section {process} in {path}") from None
-    swaps = RES_HIGH_SWAPS if resistors == "high" else ()
-    found = {old: 0 for old, _ in swaps}
-    cards = []
-    for line in lines[start + 1:end]:
-        words = line.split()
-        if words and words[0].lower() in (".lib", ".endl"):
-            raise BenchError(f"section {process} of {path} nests {words[0]}")
-        if words and words[0].lower() in (".include", ".inc"):
-            name = words[1].strip("\"'")
-            for old, new in swaps:
-                if name == old:
-                    found[old] += 1
-                    name = new
-            target = path.parent / name
-            if not target.is_file():
-                raise BenchError(f"section {process} of {path} includes {name}, which is missing")
-            line = f".include {target}"
-        cards.append(line)
-    missing = [old for old, count in found.items() if count != 1]
-    if missing:
-        raise BenchError(f"section {process} of {path} does not include "
-                         f"{', '.join(missing)} exactly once")
-    return cards
-
-
-# bench cell
-
-CELL_HEADER = f".subckt ldo {' '.join(REGULATOR_PORTS)}"
-CELL_AMPLIFIER = f"xamplifier {' '.join(AMPLIFIER_PORTS)} ldo_amplifier"
-BENCH_HEADER = f".subckt ldo_bench {' '.join(REGULATOR_PORTS)} GATE AVIN"
-BENCH_AMPLIFIER = ("xamplifier " + " ".join("AVIN" if port == "VIN" else port
-                                            for port in AMPLIFIER_PORTS) + " ldo_amplifier")
-
-
-def bench_cell(netlist_text):
-    """The ldo cell with GATE and the amplifier's supply pin brought out as ports.
-
-    Only the subcircuit line and the amplifier's instance change, so every
-    device of the schematic netlist stays as it was generated.
-    """
-    lines = netlist_text.splitlines()
-    edits = {CELL_HEADER: BENCH_HEADER, CELL_AMPLIFIER: BENCH_AMPLIFIER}
-    counts = {line: 0 for line in edits}
-    out = []
-    for line in lines:
-        key = " ".join(line.split()).lower()
-        for old, new in edits.items():
-            if key == old.lower():
-                counts[old] += 1
-                line = new
-        out.append(line)
-    missing = [old for old, count in counts.items() if count != 1]
-    if missing:
-        raise BenchError("the ldo netlist does not hold "
-                         + " and ".join(repr(m) for m in missing) + " exactly once")
-    if not any(" ".join(line.split()).lower().startswith(".subckt ldo_amplifier ")
-               for line in lines):
-        raise BenchError("the ldo netlist holds no ldo_amplifier subcircuit")
-    return "\n".join(out)
-
-
-def read_netlist(path=NETLIST):
-    try:
-        return Path(path).read_text()
-    except FileNotFoundError:
-        raise BenchError(f"no netlist at {path}; run make netlists first") from None
-
-
-# schedule
-
-# Every bench is one transient from zero, because the string's res_xhigh_po body turns
-# to a negative resistance some 140 V across it and an op can settle on that second
-# solution, with VOUT near -17 V. The pwl sources below set the load, SENSE and the
-# holding sources stretch by stretch, and the figures are read at each stretch's end.
-CONTROLS = ("load", "tie", "drive", "servo_on", "gate_freeze", "gate_pin", "gate_level",
-            "vout_pin")
-RESTING = dict(load=0.0, tie=1.0, drive=0.0, servo_on=0.0, gate_freeze=0.0, gate_pin=0.0,
-               gate_level=0.0, vout_pin=0.0)
-
-
-@dataclass(frozen=True)
-class Stretch:
-    name: str
-    length: float
-    settings: dict = field(default_factory=dict)
-    ramp: float = CONTROL_RAMP
-    read: bool = False
-
-
-def schedule(stretches, start=None):
-    """The pwl points of every control, the span of every stretch and the end of the run.
-
-    A control that changes at the start of a stretch ramps linearly to its new value
-    over the stretch's ramp and then holds it.
-    """
-    values = dict(RESTING, **(start or {}))
-    unknown = set(values) - set(CONTROLS)
-    points = {name: [(0.0, values[name])] for name in CONTROLS}
-    spans = {}
-    now = 0.0
-    for stretch in stretches:
-        unknown |= set(stretch.settings) - set(CONTROLS)
-        if stretch.name in spans:
-            raise BenchError(f"stretch {stretch.name} appears twice")
-        if not 0 < stretch.ramp < stretch.length:
-            raise BenchError(f"stretch {stretch.name}: ramp {stretch.ramp:g} s does not fit "
-                             f"in {stretch.length:g} s")
-        if stretch.read and stretch.length < stretch.ramp + 2 * WINDOW:
-            raise BenchError(f"stretch {stretch.name} is too short for two "
-                             f"{WINDOW * 1e6:g} us windows")
-        for name, value in stretch.settings.items():
-            if name in values and value != values[name]:
-                if now > points[name][-1][0]:
-                    points[name].append((now, values[name]))
-                points[name].append((now + stretch.ramp, value))
-                values[name] = value
-        spans[stretch.name] = (now, now + stretch.length)
-        now += stretch.length
-    if unknown:
-        raise BenchError(f"unknown control {', '.join(sorted(unknown))}")
-    for name in CONTROLS:
-        if points[name][-1][0] < now:
-            points[name].append((now, values[name]))
-    return points, spans, now
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.12g} {v:.12g}" for t, v in points) + ")"
-
-
-# bench frame
-
-# SENSE is tie x VOUT + drive + the servo's clamped integral. GATE can be frozen at its
-# present level by a sample held on gate_held, or pinned to gate_level, each through a
-# 1 kS behavioural conductance behind the 0 V meter vgate_meter. The servo integrates
-# the meter current, so with GATE pinned it finds the SENSE at which the amplifier
-# drives no current into GATE. VOUT can be pinned to VREF the same way.
-FRAME = """\
-vin vin 0 pwl(0 0 {rise} {vin})
-vsupply vin avin 0
-vref vref 0 {vref}
-xdut vin vout sense vref 0 gate avin ldo_bench
-cload vout 0 {cload}
-{controls}
-bload vout 0 i = v(load) * min(1, max(0, v(vout) / {taper}))
-bsense sense 0 v = v(tie) * v(vout) + v(drive) + {swing} * tanh(v(servo) / {swing})
-vgate_meter gate gate_force 0
-bgate_freeze gate_force 0 i = {stiffness:g} * v(gate_freeze) * (v(gate_force) - v(gate_held))
-bgate_pin gate_force 0 i = {stiffness:g} * v(gate_pin) * (v(gate_force) - v(gate_level))
-bgate_track 0 gate_held i = {tracking:g} * (1 - v(gate_freeze)) * (v(gate) - v(gate_held))
-cgate_held gate_held 0 {hold:g}
-vvout_meter vout vout_force 0
-bvout_pin vout_force 0 i = {stiffness:g} * v(vout_pin) * (v(vout_force) - v(vref))
-bservo servo 0 i = {servo:g} * v(servo_on) * i(vgate_meter)
-cservo servo 0 {hold:g}
-"""
-
-
-@dataclass
-class Deck:
-    name: str
-    title: str
-    process: str
-    temperature: float
-    vin: float
-    stretches: list
-    vectors: tuple
-    print_step: float
-    start: dict = field(default_factory=dict)
-    resistors: str = "typical"
-    waves: tuple = ()
-    body: str = ""
-    spans: dict = field(default_factory=dict)
-    stop: float = 0.0
-
-    def build(self, cell, library=None):
-        points, self.spans, self.stop = schedule(self.stretches, self.start)
-        controls = "\n".join(f"v{name} {name} 0 {pwl(points[name])}" for name in CONTROLS)
-        frame = FRAME.format(rise=SUPPLY_RISE, vin=self.vin, vref=VREF, cload=LOAD_CAPACITANCE,
-                             controls=controls, taper=LOAD_TAPER, swing=SERVO_SWING,
-                             stiffness=STIFFNESS, tracking=TRACKING, hold=HOLD_CAPACITANCE,
-                             servo=SERVO_GAIN)
-        vectors = " ".join(self.vectors)
-        # integrate with Gear's method, because under the trapezoidal rule the current into
-        # a pinned node flipped sign at every time step for as long as the pin held
-        self.body = "\n".join([
-            self.title, *library_lines(self.process, self.resistors, library),
-            ".options method=gear", f".temp {self.temperature:g}", cell, frame.rstrip(),
-            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            f"save {vectors}",
-            f"tran {self.print_step:g} {self.stop:.12g} 0 {self.print_step:g} uic",
-            f"wrdata waves.data {vectors}", ".endc", ".end", ""])
-        return self
-
+# decks
 
 def corner_deck(corner, vin, cell, library=None, loads=LOADS):
     """Closed loop at each load rising, then gm_ea and the DR14 sink at each load falling."""
@@ -442,139 +172,6 @@ def dr1_deck(corner, vin, cell, resistors, library=None):
                 (VOUT, GATE, SUPPLY, INPUT, VOUT_CURRENT), DR1_PRINT,
                 start=dict(gate_level=round(vin - DR1_HEADROOMS[0], 6)), resistors=resistors)
     return deck.build(cell, library)
-
-
-# runs
-
-@dataclass(frozen=True)
-class Reading:
-    """Means over the last window of a stretch and how far they moved from the window before."""
-    values: dict
-    drifts: dict
-
-    def __getitem__(self, name):
-        if name not in self.values:
-            raise BenchError(f"no reading of {name}")
-        return self.values[name]
-
-    def drift(self, name):
-        if name not in self.drifts:
-            raise BenchError(f"no drift of {name}")
-        return self.drifts[name]
-
-    def combined(self, weights):
-        return (sum(w * self[n] for n, w in weights.items()),
-                sum(w * self.drift(n) for n, w in weights.items()))
-
-
-@dataclass
-class Run:
-    name: str
-    readings: dict
-    waves: dict
-    spans: dict
-    points: int
-    seconds: float
-
-    def reading(self, stretch):
-        if stretch not in self.readings:
-            raise BenchError(f"deck {self.name} has no reading of stretch {stretch}")
-        return self.readings[stretch]
-
-
-def read_waves(path, vectors, stop):
-    """The time axis and named columns of a wrdata file with one time column and a header."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        raise BenchError(f"no waveform file {Path(path).name}") from None
-    if not lines:
-        raise BenchError(f"{Path(path).name} is empty")
-    header = lines[0].split()
-    if not header or header[0] != "time":
-        raise BenchError(f"{Path(path).name} does not start with a time column")
-    columns = {}
-    for name in vectors:
-        count = header.count(name)
-        if count != 1:
-            raise BenchError(f"{Path(path).name} holds {name} {count} times")
-        columns[name] = header.index(name)
-    try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:]
-                         if line.strip()])
-    except ValueError as error:
-        raise BenchError(f"{Path(path).name}: {error}") from None
-    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
-        raise BenchError(f"{Path(path).name} is not a table of {len(header)} columns")
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{Path(path).name} holds a value that is not finite")
-    time_axis = data[:, 0]
-    if np.any(np.diff(time_axis) <= 0):
-        raise BenchError(f"time does not increase in {Path(path).name}")
-    if time_axis[-1] < stop * (1 - 1e-9):
-        raise BenchError(f"{Path(path).name} ends at {time_axis[-1]:g} s, before {stop:g} s")
-    return time_axis, {name: data[:, index] for name, index in columns.items()}
-
-
-def window_mean(time_axis, values, start, end):
-    """Time average of a sampled waveform between start and end, linear between samples."""
-    # the span ends are sums of stretch lengths, so the run's last point may fall short by rounding
-    if not time_axis[0] <= start < end <= time_axis[-1] * (1 + 1e-9):
-        raise BenchError(f"window {start:g} to {end:g} s lies outside the run")
-    end = min(end, time_axis[-1])
-    inside = (time_axis > start) & (time_axis < end)
-    t = np.concatenate(([start], time_axis[inside], [end]))
-    y = np.interp(t, time_axis, values)
-    return float(np.trapezoid(y, t) / (end - start))
-
-
-def reading(time_axis, columns, end, window=WINDOW):
-    values, drifts = {}, {}
-    for name, y in columns.items():
-        last = window_mean(time_axis, y, end - window, end)
-        values[name] = last
-        drifts[name] = last - window_mean(time_axis, y, end - 2 * window, end - window)
-    return Reading(values, drifts)
-
-
-def errors_in(text):
-    return [line.strip() for line in text.splitlines()
-            if re.match(r"\s*error\b", line, re.I) or "timestep too small" in line.lower()]
-
-
-def run_deck(deck, timeout=TIMEOUT):
-    started = time.monotonic()
-    with tempfile.TemporaryDirectory(prefix="amplifier_bench_") as folder:
-        folder = Path(folder)
-        (folder / ".spiceinit").write_text(SPICEINIT)
-        (folder / "bench.spice").write_text(deck.body)
-        try:
-            result = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=folder,
-                                    capture_output=True, text=True, timeout=timeout)
-        except FileNotFoundError:
-            raise BenchError("ngspice is not installed") from None
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"deck {deck.name} ran past {timeout} s") from None
-        problems = errors_in(result.stdout + "\n" + result.stderr)
-        if result.returncode != 0 or problems:
-            raise BenchError(f"ngspice failed on deck {deck.name} (exit {result.returncode}): "
-                             + (" | ".join(problems[:3]) or "no error line"))
-        time_axis, columns = read_waves(folder / "waves.data", deck.vectors, deck.stop)
-    readings = {s.name: reading(time_axis, columns, deck.spans[s.name][1])
-                for s in deck.stretches if s.read}
-    waves = {name: (time_axis, columns[name]) for name in deck.waves}
-    return Run(deck.name, readings, waves, deck.spans, len(time_axis),
-               time.monotonic() - started)
-
-
-def run_all(decks, workers=None, timeout=TIMEOUT):
-    workers = min(workers or os.cpu_count() or 1, os.cpu_count() or 1, len(decks))
-    runs = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run_deck, deck, timeout): deck.name for deck in decks}
-        for future in concurrent.futures.as_completed(futures):
-            runs[futures[future]] = future.result()
-    return runs, workers
 
 
 # checks

@@ -5,12 +5,13 @@ import pytest
 
 from jurycell.amplifier_benches import (
     CURRENT_DRIFT, CURRENT_FLOOR, DIFFERENCE_DRIFT, GAIN_SENSE_STEP, GAIN_SHIFTS, GATE,
-    GATE_CURRENT, LEVEL_TOLERANCE, LINEARITY, LOAD_TAPER, SENSE, SETTLE_TARGET, VOLTAGE_DRIFT,
-    VOUT, BenchError, Corner, Reading, Run, Stretch, bench_cell, check_difference_settled,
-    check_linear, check_operating_points, check_settled, corner_deck, gain_floor, gain_level,
-    largest_magnitude, library_lines, load_case, longest, meets_sink_rule, read_netlist,
-    read_waves, reading, released_gate_error, run_deck, schedule, settle_time, sink_ratio,
-    smallest, transconductance, window_mean)
+    GATE_CURRENT, LEVEL_TOLERANCE, LINEARITY, SENSE, SETTLE_TARGET, VOLTAGE_DRIFT, VOUT,
+    check_difference_settled, check_linear, check_operating_points, check_settled, corner_deck,
+    gain_floor, gain_level, largest_magnitude, load_case, longest, meets_sink_rule,
+    released_gate_error, settle_time, sink_ratio, smallest, transconductance)
+from jurycell.benches.deck import (LOAD_TAPER, BenchError, Corner, Stretch, bench_cell,
+                                   library_lines, read_netlist, schedule)
+from jurycell.benches.run import Reading, Run, read_waves, reading, run_deck, window_mean
 
 HEADER = "time v(vout) v(gate)"
 
