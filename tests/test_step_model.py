@@ -4,17 +4,20 @@ import math
 import numpy as np
 import pytest
 
+from jurycell.benches.deck import BenchError
+from jurycell.benches.run import run_batch
+from jurycell.benches.step import (accepted_point, design_point, design_point_deck,
+                                   run_comparison_deck)
 from jurycell.ldo.topology import TABLE
 from jurycell.sizing import pass_table
-from jurycell.sizing.pass_table import (NOTE, PassTable, PassTableError, deck,
-                                        design_finger, load, specification_corners, table_path)
+from jurycell.sizing.pass_table import (NOTE, PassTable, PassTableError, deck, design_finger,
+                                        load, specification_corners, table_path)
 from jurycell.sizing.step_model import (COMPARISON, SETTLING_LIMIT, UNDERSHOOT_LIMIT_MV,
                                         Amplifier, Booster, MarginUndefinedError, Regulator,
-                                        StepModelError, accepted_point, comparison_regulator,
-                                        corner_table, design_point, design_point_deck,
+                                        StepModelError, comparison_regulator, corner_table,
                                         design_regulator, design_values, load_step, loop_gain,
-                                        meets, run_batch, run_comparison_deck, settling_time,
-                                        simulate, step_figures, undershoot, worst)
+                                        meets, settling_time, simulate, step_figures,
+                                        undershoot, worst)
 
 GRID = np.round(np.arange(0, 1.95 + 1e-9, 0.05), 6)
 # an amplifier limit far above any current here keeps the amplifier linear
@@ -294,7 +297,7 @@ def test_generator_refuses_a_length_on_a_bin_edge(tmp_path, capsys):
 
 @pytest.fixture(scope="module")
 def deck_figures():
-    return run_comparison_deck()
+    return run_comparison_deck([case.name for case in COMPARISON])
 
 
 @pytest.mark.parametrize("case", COMPARISON, ids=lambda case: case.name)
@@ -329,12 +332,12 @@ def test_design_point_within_the_window_is_accepted():
     ({"vout": 1.2, "early": 1.2}, "lacks"),
 ])
 def test_design_point_off_its_solution_or_unsettled_is_refused(figures, message):
-    with pytest.raises(StepModelError, match=message):
+    with pytest.raises(BenchError, match=message):
         accepted_point("ff_hot", 1.95, figures)
 
 
 def test_design_point_of_an_unknown_corner_fails():
-    with pytest.raises(StepModelError, match="nokit"):
+    with pytest.raises(BenchError, match="nokit"):
         design_point_deck("nokit", 1.5)
 
 
@@ -371,5 +374,5 @@ def test_batch_run_proves_its_compatibility_mode(mode, passes):
     if passes:
         assert "mode hsa" in run_batch(text, "mode.spice")
     else:
-        with pytest.raises(StepModelError, match="not hsa"):
+        with pytest.raises(BenchError, match="not hsa"):
             run_batch(text, "mode.spice")

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..spice.library import SPICEINIT
+from ..spice.library import SPICEINIT, default_library
 from .deck import WINDOW, BenchError
 
 TIMEOUT = 600
@@ -144,3 +144,29 @@ def run_all(decks, workers=None, timeout=TIMEOUT):
         for future in concurrent.futures.as_completed(futures):
             runs[futures[future]] = future.result()
     return runs, workers
+
+
+def run_batch(text, name):
+    """Run a deck in batch in a fresh folder with the project's .spiceinit, return its output.
+
+    The deck is copied next to the .spiceinit, because ngspice also reads a .spiceinit
+    from the deck's own folder. The deck must echo its ngbehavior, and a run whose mode
+    is not the kit's HSPICE compatibility mode fails.
+    """
+    root = default_library().parents[3]
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        (folder / name).write_text(text)
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True,
+                                text=True, env={**os.environ, "PDK_ROOT": str(root)})
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^\s*error", output, re.I | re.M):
+        bad = [line for line in output.splitlines() if "error" in line.lower()]
+        raise BenchError(f"ngspice failed on {name} (exit {result.returncode}): "
+                         f"{bad[0] if bad else output.strip()[-200:]}")
+    mode = re.search(r"^mode (\S*)", output, re.M)
+    if mode is None or mode.group(1) != "hsa":
+        raise BenchError(f"{name} ran in mode {mode.group(1) if mode else 'unknown'!r}, "
+                         f"not hsa")
+    return output

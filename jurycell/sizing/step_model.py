@@ -3,10 +3,7 @@ import bisect
 import json
 import math
 import os
-import re
-import subprocess
 import sys
-import tempfile
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
 from functools import cached_property, lru_cache
@@ -16,9 +13,10 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq, root
 
+from ..benches.deck import NETLIST, BenchError
+from ..benches.step import design_point, run_comparison_deck
 from ..ldo.topology import TABLE
-from ..spice.library import SPICEINIT, LibraryError, check_corner, default_library
-from .pass_table import ROOT, PassTable, PassTableError, specification_corners, table
+from .pass_table import PassTable, PassTableError, table
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 UNDERSHOOT_LIMIT_MV = 200.0
@@ -501,7 +499,6 @@ def loop_gain(regulator, load, frequencies=FREQUENCIES):
     return LoopGain(np.asarray(frequencies), gain, dc_gain_db, frequency, margin, crossings)
 
 
-COMPARISON_DECK = ROOT / "tests" / "cases" / "step_model" / "compare_ff_hot.cir"
 STEP = dict(initial=0.1e-3, final=10e-3, at=0.2e-6, ramp=100e-9)
 STEP_RUN = 1.5e-6
 
@@ -554,48 +551,6 @@ def step_figures(regulator):
     after = run.time >= run.load.start
     lowest = run.time[after][np.argmin(run.out[after])]
     return dict(undershoot_mv=undershoot(run), minimum_ns=(lowest - run.load.start) * 1e9)
-
-
-def run_batch(text, name):
-    """Run a deck in batch in a fresh folder with the project's .spiceinit, return its output.
-
-    The deck is copied next to the .spiceinit, because ngspice also reads a .spiceinit
-    from the deck's own folder. The deck must echo its ngbehavior, and a run whose mode
-    is not the kit's HSPICE compatibility mode fails.
-    """
-    root = default_library().parents[3]
-    with tempfile.TemporaryDirectory() as folder:
-        folder = Path(folder)
-        (folder / ".spiceinit").write_text(SPICEINIT)
-        (folder / name).write_text(text)
-        result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True,
-                                text=True, env={**os.environ, "PDK_ROOT": str(root)})
-    output = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^\s*error", output, re.I | re.M):
-        bad = [line for line in output.splitlines() if "error" in line.lower()]
-        raise StepModelError(f"ngspice failed on {name} (exit {result.returncode}): "
-                             f"{bad[0] if bad else output.strip()[-200:]}")
-    mode = re.search(r"^mode (\S*)", output, re.M)
-    if mode is None or mode.group(1) != "hsa":
-        raise StepModelError(f"{name} ran in mode {mode.group(1) if mode else 'unknown'!r}, "
-                             f"not hsa")
-    return output
-
-
-def run_comparison_deck(deck=COMPARISON_DECK):
-    """Run the transistor-level deck in batch and return its figures by case name."""
-    text = run_batch(Path(deck).read_text(), Path(deck).name)
-    found = {}
-    for index, value, minimum in re.findall(
-            r"^figures case (\d+) undershoot_mv (\S+) minimum_ns (\S+)", text, re.M):
-        if int(index) >= len(COMPARISON):
-            raise StepModelError(f"{deck} printed case {index}, beyond the {len(COMPARISON)} "
-                                 f"cases of the model")
-        found[COMPARISON[int(index)].name] = dict(undershoot_mv=float(value),
-                                                  minimum_ns=float(minimum))
-    if len(found) != len(COMPARISON):
-        raise StepModelError(f"{deck} printed {len(found)} of {len(COMPARISON)} cases")
-    return found
 
 
 SIZING_ROWS = (("ff_hot", 1.95), ("tt", 1.5), ("ss_cold", 1.5))
@@ -729,21 +684,12 @@ def size(jobs=None):
     return picks, dict(sorted(summary.items()))
 
 
-NETLIST = ROOT / "build" / "netlist" / "ldo.spice"
 DESIGN_ROWS = (("ff_hot", 1.95), ("tt", 1.5), ("ss_cold", 1.5), ("ss_hot", 1.5))
-DESIGN_LOAD = 0.1e-3
 DESIGN_SINK_RATIO = 2.0
 # every capacitor of the design is an array of 30 x 30 um MiM units of 1.8228 pF
 MIM_MODEL = "cap_mim_m3_1"
 MIM_UNIT_SIZE = 30.0
 MIM_UNIT_CAPACITANCE = 1.8228e-12
-POWER_UP = 30e-6
-VOUT_WINDOW = (1.0, 1.4)
-SETTLED_CHANGE = 1e-3
-DESIGN_PROBES = {"transconductance": ("input_sense", "nfet_01v8", "gm"),
-                 "fold_current": ("fold_output", "pfet_01v8", "id"),
-                 "detector_current": ("detector", "nfet_01v8", "id"),
-                 "tail_current": ("tail", "nfet_01v8", "id")}
 
 
 @dataclass(frozen=True)
@@ -777,100 +723,6 @@ def design_values(sizes=TABLE):
         raise StepModelError(f"{sizes}: booster_diode and booster_output differ in size")
     return DesignValues(found["compensation"], found["output"], found["booster"],
                         output["m"] / diode["m"])
-
-
-@dataclass(frozen=True)
-class DesignPoint:
-    """Values of the transistor-level regulator at 0.1 mA that the model takes over."""
-    corner: str
-    vin: float
-    vout: float
-    transconductance: float
-    fold_current: float
-    detector_current: float
-    tail_current: float
-
-    @property
-    def tail_ratio(self):
-        """Tail current over the detector's rest current.
-
-        booster_sink is the tail's twin on the same bias, so this is the sink ratio
-        that the transistors set, less the copy's own gain.
-        """
-        return self.tail_current / self.detector_current
-
-
-def design_point_deck(corner, vin, netlist=NETLIST, library=None):
-    """Deck that powers the regulator up at 0.1 mA and echoes VOUT and the probed values.
-
-    The regulator is powered up from zero in a transient, because a plain op can land
-    on a second solution with VOUT near -17 V, where the string's res_xhigh_po body has
-    turned to a negative resistance.
-    """
-    corners = specification_corners()
-    if corner not in corners:
-        raise StepModelError(f"no corner {corner!r} in the specification "
-                             f"({', '.join(corners)})")
-    process, temperature = corners[corner]
-    try:
-        path = check_corner(process, library)
-    except LibraryError as error:
-        raise StepModelError(str(error)) from None
-    if not Path(netlist).is_file():
-        raise StepModelError(f"no netlist at {netlist}; "
-                             f"mkdir -p ~/.xschem && make netlists writes it")
-    probes = {key: f"@m.xdut.xamplifier.xm{device}.msky130_fd_pr__{model}[{value}]"
-              for key, (device, model, value) in DESIGN_PROBES.items()}
-    lines = [
-        f"regulator at {DESIGN_LOAD * 1e3:g} mA, {process} at {temperature:g} C, "
-        f"VIN {vin:g} V",
-        f".lib {path} {process}",
-        f".temp {temperature:g}",
-        f".include {Path(netlist).resolve()}",
-        f"vin vin 0 pwl(0 0 1u {vin:g})",
-        "vref vref 0 1.2",
-        "xdut vin vout vout vref 0 ldo",
-        "* the load tapers below 0.6 V so that no solution far below ground can carry it",
-        f"bload vout 0 i = {DESIGN_LOAD:g}*min(1, max(0, v(vout)/0.6))",
-        f".save v(vout) {' '.join(probes.values())}",
-        ".control",
-        'echo "mode $ngbehavior"',
-        f"tran 10n {POWER_UP * 1e6:g}u uic",
-        "let last = length(time) - 1",
-        f"meas tran early find v(vout) at={(POWER_UP - 1e-6) * 1e6:g}u",
-        "let final_vout = v(vout)[last]",
-        'echo "point vout $&final_vout"',
-        'echo "point early $&early"',
-    ]
-    for key, probe in probes.items():
-        lines += [f"let {key} = {probe}[last]", f'echo "point {key} $&{key}"']
-    return "\n".join(lines + [".endc", ".end", ""])
-
-
-def design_point(corner, vin, netlist=NETLIST):
-    """VOUT, gm_ea, the folding current and the detector current at 0.1 mA after power-up."""
-    output = run_batch(design_point_deck(corner, vin, netlist), f"{corner}.spice")
-    found = {key: float(value)
-             for key, value in re.findall(r"^point (\w+) (\S+)", output, re.M)}
-    return accepted_point(corner, vin, found)
-
-
-def accepted_point(corner, vin, found):
-    """The design point of echoed values, refused unless VOUT is in its window and settled."""
-    missing = {"vout", "early", *DESIGN_PROBES} - set(found)
-    if missing:
-        raise StepModelError(f"the {corner} operating point lacks {', '.join(sorted(missing))}")
-    low, high = VOUT_WINDOW
-    if not low <= found["vout"] <= high:
-        raise StepModelError(f"the {corner} operating point has VOUT = {found['vout']:.4g} V, "
-                             f"outside {low:g} to {high:g} V")
-    if abs(found["vout"] - found["early"]) > SETTLED_CHANGE:
-        raise StepModelError(f"VOUT at {corner} still moved by "
-                             f"{abs(found['vout'] - found['early']) * 1e3:.3g} mV in the last "
-                             f"microsecond of the power-up")
-    return DesignPoint(corner, vin, found["vout"], found["transconductance"],
-                       abs(found["fold_current"]), abs(found["detector_current"]),
-                       abs(found["tail_current"]))
 
 
 def design_regulator(point, load_capacitance, values=None, sink_ratio=DESIGN_SINK_RATIO):
@@ -968,7 +820,7 @@ def main(argv=None):
                     _print_figures(f"model.{case.name}.",
                                    step_figures(comparison_regulator(case)), digits=2)
         elif args.command == "compare":
-            deck = run_comparison_deck()
+            deck = run_comparison_deck([case.name for case in COMPARISON])
             for case in COMPARISON:
                 model = step_figures(comparison_regulator(case))
                 _print_figures(f"model.{case.name}.", model, digits=2)
@@ -1002,7 +854,7 @@ def main(argv=None):
             for (share, gate_standing), value in summary.items():
                 print(f"best.k_c_b_{share:g}cc.k_i_st_{gate_standing * 1e6:g}ua"
                       f".worst_undershoot_mv = {value:.1f}")
-    except (StepModelError, PassTableError) as error:
+    except (StepModelError, PassTableError, BenchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -109,6 +109,7 @@ The amplifier's own benches (gain against output level, the no-load rule, offset
 | jurycell/regulator.py | regulator and amplifier schematics from the sizing table |
 | jurycell/measure.py | settling and start-up times for the regulator's benches |
 | jurycell/amplifier_benches.py | amplifier benches outside sign-off |
+| jurycell/benches/ | bench cell, decks and batch ngspice runs of the amplifier benches and of the load-step model's transistor-level checks |
 | xschem/ | generated cell schematics and symbols, testbenches in `tb/` |
 | design/ | size tables, pass-finger tables |
 | signoff/ | sign-off configurations, locked limits, pending list |

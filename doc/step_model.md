@@ -2,7 +2,7 @@
 
 The load-step model sized the transient booster before the error amplifier's current was fixed, as the plan asks in its Load step section and in findings DR2 and DR10 of the design review, and it now also runs the chosen design. It holds the regulator as two nodes, the pass gate and VOUT, with the booster's detector source and mirror input beside them, and it takes the pass device from a table of one kit finger simulated in ngspice. It integrates a load step from the DC operating point, and it linearises the same equations for the loop gain with both feedback paths opened at SENSE.
 
-The model is `jurycell/sizing/step_model.py` and the table generator is `jurycell/sizing/pass_table.py`. `tests/test_step_model.py` checks both against closed-form cases, against one transistor-level deck and against the regulator's netlist.
+The model is `jurycell/sizing/step_model.py` and the table generator is `jurycell/sizing/pass_table.py`. `tests/test_step_model.py` checks both against closed-form cases, against one transistor-level deck and against the regulator's netlist. `jurycell/benches/step.py` runs the comparison deck and the design-point decks on that netlist in ngspice and reads their figures.
 
 Every ngspice start of the generator, the comparison and the design command runs in a fresh folder that holds the project's `.spiceinit` (`set num_threads=1` and `set ngbehavior=hsa`, the kit's HSPICE compatibility mode that sign-off also uses) next to the deck. ngspice also reads a `.spiceinit` from the deck's own folder, so the comparison deck is copied into the run folder rather than run in place. The comparison and design decks echo their mode, and a run that is not in `hsa` mode fails.
 
