@@ -625,12 +625,10 @@ def document(results, figures):
         f"differs between them by more than {LINEARITY * 100:g}%, since the steps would "
         "then not be small.",
         "",
-        "No bench solves an operating point. The model of the res_xhigh_po string from "
-        "VOUT to VSS has a voltage coefficient that turns its resistance negative some "
-        "140 V across its body, so the regulator has a second DC solution with VOUT near "
-        "-17 V and a pass current near 0.6 A, and ngspice's `op` settles on it at some "
-        "loads and corners. The transient starts from zero and follows the circuit to "
-        "the physical solution. The command refuses a pass current outside 0 to the "
+        "No bench solves an operating point, because ngspice's `op` can settle on the "
+        "string's second DC solution (Regulator design, section Simulation hazards), "
+        "where the pass device carries some 0.6 A. The transient starts from zero and "
+        "follows the circuit to the physical solution. The command refuses a pass current outside 0 to the "
         f"load plus 1 mA, a closed-loop VOUT below the {LOAD_TAPER:g} V where the load "
         "tapers, a frozen or pinned gate off its level by more than "
         f"{LEVEL_TOLERANCE * 1e3:g} mV, and a load step that does not start at the closed "

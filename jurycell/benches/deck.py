@@ -152,10 +152,9 @@ def read_netlist(path=NETLIST):
 
 # schedule
 
-# Every bench is one transient from zero, because the string's res_xhigh_po body turns
-# to a negative resistance some 140 V across it and an op can settle on that second
-# solution, with VOUT near -17 V. The pwl sources below set the load, SENSE and the
-# holding sources stretch by stretch, and the figures are read at each stretch's end.
+# Every bench is one transient from zero, since an op can settle on the string's second
+# solution. The pwl sources below set the load, SENSE and the holding sources stretch by
+# stretch, and the figures are read at each stretch's end.
 CONTROLS = ("load", "tie", "drive", "servo_on", "gate_freeze", "gate_pin", "gate_level",
             "vout_pin")
 RESTING = dict(load=0.0, tie=1.0, drive=0.0, servo_on=0.0, gate_freeze=0.0, gate_pin=0.0,

@@ -60,8 +60,7 @@ def design_point_deck(corner, vin, netlist=NETLIST, library=None):
     """Deck that powers the regulator up at 0.1 mA and echoes VOUT and the probed values.
 
     The regulator is powered up from zero in a transient, because a plain op can land
-    on a second solution with VOUT near -17 V, where the string's res_xhigh_po body has
-    turned to a negative resistance.
+    on the string's second solution.
     """
     corners = {entry.name: entry for entry in specification_corners()}
     if corner not in corners:

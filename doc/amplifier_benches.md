@@ -12,7 +12,7 @@ SENSE is a behavioural source of value tie × VOUT + drive + 0.3 V tanh(servo / 
 
 Every deck runs one transient from zero with `uic`. VIN rises from 0 in 1 us and the loop settles for 30 us, and the controls then step the load, SENSE, the pins and the servo through a sequence of stretches. Each figure is the time average over the last 2 us of a stretch. The command refuses a figure that moved between the last two 2 us windows of its stretch by more than 1 uV for a voltage, or by more than 10 ppm plus 1 fA for a current or gm. It refuses a small-signal difference whose two readings together moved by more than 1 part in a thousand of it. Each small-signal figure is taken with steps of two sizes, and the command refuses one that differs between them by more than 1%, since the steps would then not be small.
 
-No bench solves an operating point. The model of the res_xhigh_po string from VOUT to VSS has a voltage coefficient that turns its resistance negative some 140 V across its body, so the regulator has a second DC solution with VOUT near -17 V and a pass current near 0.6 A, and ngspice's `op` settles on it at some loads and corners. The transient starts from zero and follows the circuit to the physical solution. The command refuses a pass current outside 0 to the load plus 1 mA, a closed-loop VOUT below the 0.6 V where the load tapers, a frozen or pinned gate off its level by more than 1 mV, and a load step that does not start at the closed loop's master current.
+No bench solves an operating point, because ngspice's `op` can settle on the string's second DC solution (Regulator design, section Simulation hazards), where the pass device carries some 0.6 A. The transient starts from zero and follows the circuit to the physical solution. The command refuses a pass current outside 0 to the load plus 1 mA, a closed-loop VOUT below the 0.6 V where the load tapers, a frozen or pinned gate off its level by more than 1 mV, and a load step that does not start at the closed loop's master current.
 
 Every deck integrates with Gear's method, because under the trapezoidal rule the current into a pinned node flipped sign at every time step for as long as the pin held.
 
@@ -246,26 +246,26 @@ Made by `python -m jurycell.amplifier_benches` from the decks named after each c
 
 ## Run
 
-The command ran 17 ngspice decks on 8 workers in 25.7 s. Each deck ran as `ngspice -b` in its own temporary folder, whose `.spiceinit` sets one thread and the kit's HSPICE compatibility mode, and whose control block sets one thread again. Nothing in the benches is random.
+The command ran 17 ngspice decks on 8 workers in 24.4 s. Each deck ran as `ngspice -b` in its own temporary folder, whose `.spiceinit` sets one thread and the kit's HSPICE compatibility mode, and whose control block sets one thread again. Nothing in the benches is random.
 
 Made by `python -m jurycell.amplifier_benches` from every deck.
 
 | deck | stretches read | time points | run time (s) |
 | --- | --- | --- | --- |
-| dr1_high | 14 | 9049 | 1.9 |
-| dr1_typical | 14 | 9060 | 1.7 |
-| ff_cold_1v5 | 17 | 52117 | 14.6 |
-| ff_cold_1v95 | 17 | 52117 | 14.6 |
-| ff_hot_1v5 | 17 | 52119 | 14.5 |
-| ff_hot_1v95 | 17 | 52119 | 14.5 |
-| gain_ss_cold_1v5 | 150 | 47676 | 11.6 |
-| ss_cold_1v5 | 17 | 52121 | 11.0 |
-| ss_cold_1v95 | 17 | 52120 | 11.1 |
-| ss_hot_1v5 | 17 | 52119 | 14.6 |
-| ss_hot_1v95 | 17 | 52119 | 14.5 |
-| tt_1v5 | 17 | 52118 | 11.1 |
-| tt_1v95 | 17 | 52118 | 11.1 |
-| tt_cold_1v5 | 17 | 52117 | 11.1 |
-| tt_cold_1v95 | 17 | 52118 | 11.1 |
-| tt_hot_1v5 | 17 | 52119 | 11.1 |
-| tt_hot_1v95 | 17 | 52119 | 11.0 |
+| dr1_high | 14 | 9049 | 2.4 |
+| dr1_typical | 14 | 9060 | 2.0 |
+| ff_cold_1v5 | 17 | 52117 | 11.0 |
+| ff_cold_1v95 | 17 | 52117 | 9.9 |
+| ff_hot_1v5 | 17 | 52119 | 10.9 |
+| ff_hot_1v95 | 17 | 52119 | 9.8 |
+| gain_ss_cold_1v5 | 150 | 47676 | 9.8 |
+| ss_cold_1v5 | 17 | 52121 | 13.4 |
+| ss_cold_1v95 | 17 | 52120 | 14.3 |
+| ss_hot_1v5 | 17 | 52119 | 10.7 |
+| ss_hot_1v95 | 17 | 52119 | 10.5 |
+| tt_1v5 | 17 | 52118 | 11.3 |
+| tt_1v95 | 17 | 52118 | 13.4 |
+| tt_cold_1v5 | 17 | 52117 | 13.4 |
+| tt_cold_1v95 | 17 | 52118 | 13.4 |
+| tt_hot_1v5 | 17 | 52119 | 11.5 |
+| tt_hot_1v95 | 17 | 52119 | 13.4 |
