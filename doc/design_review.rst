@@ -330,8 +330,9 @@ undershoot grows steadily with the step's size.
      - A drive of the gate that is symmetric or aware of the level, such as a
        rise detector with a PMOS pull-up of its own dead zone, or a pull-down
        enabled only while SENSE is below VREF.
-     - not fixed; no row of the specification covers a repeated load, and the
-       case is listed in ``signoff/pending``
+     - not fixed; the load_train row of the step bench now holds the case
+       (746.2 mV at worst after extraction) and is listed in
+       ``signoff/pending``
    * - B2
      - The dead zone's width over the detector's rest current runs from 1.15
        (ff, 125 C, VIN 1.95 V, no load) to 3.14 (ss, -40 C, 1.5 V, 10 mA),
@@ -367,8 +368,9 @@ undershoot grows steadily with the step's size.
        1.95 V in 1 us reaches 1.47 V.
      - medium
      - The pull-up path of B1.
-     - no row covers overshoot; listed in ``signoff/pending`` for the
-       datasheet
+     - not fixed; the overshoot rows of the step bench now hold the release
+       (472.8 and 429.0 mV at worst after extraction), and the start-up peak,
+       which no row covers, is listed in ``signoff/pending``
    * - B5
      - Steps from no load with 100 pF, where the adaptive bias sits at about
        a quarter. 0 to 0.1 mA dips to 1.111 V at ss, -40 C, 1.5 V, and 0 to
@@ -376,3 +378,61 @@ undershoot grows steadily with the step's size.
      - low
      - None in this release. The settling row holds only the time.
      - listed in ``signoff/pending`` for the datasheet
+
+Findings on transient paths in both directions
+----------------------------------------------
+
+After the layout the undershoot rows missed, and the booster's review showed a
+pumped VOUT and a high release peak. The plan then added a pull-up on the gate,
+the overshoot, overshoot_cload_max and load_train rows, and the levers of its
+section Load step. The change was reviewed, with no part in it, by reading the
+requirements, the plan, the lock and the design description, and by running the
+built schematic with its dead-zone booster in ngspice in the kit's
+compatibility mode. The pull-up did not exist then, so its thresholds were
+worked by hand on the assumption that it copies the booster's rule and sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - test or run that covers it
+   * - DR15
+     - A 10 to 0 mA release in 100 ns at ff, 125 C, VIN 1.95 V peaks at
+       1.669 V, and while VOUT falls back the booster fires, because it
+       reacts to any fall of SENSE. Its mirror node bx rises from 0.078 V to
+       0.33 V, the gate is held near 1.69 V, and VOUT is back within 6 mV only
+       after about 8 us.
+     - high
+     - Each path acts only on the sign of the error, and the paths' bias and
+       sink currents have a floor from I_FIX.
+     - The overshoot rows of the step bench (472.8 and 429.0 mV at worst
+       after extraction). ``test_release_recovers_with_the_booster_at_rest``
+       in ``tests/test_ldo_benches.py`` fails today (bx up 278 and 289 mV,
+       back within 6 mV after 8.3 and 9.6 us with 0 and 100 pF) and is a
+       listed miss until the paths are rebuilt.
+   * - DR16
+     - The first edge of a 0.1 to 10 mA step at ff, 125 C, VIN 1.95 V with
+       100 pF. VOUT falls to 1.012 V, rebounds 142 mV in 18 ns and dips again
+       to 1.080 V, and a pull-up with the booster's thresholds would fire on
+       the rebound against the step.
+     - high
+     - The sign rule of DR15, and a loop through an active path that crosses
+       below the path's mirror pole.
+     - The undershoot rows. ``test_step_dips_once`` in
+       ``tests/test_ldo_benches.py`` counts two dips today (1.017 V at 26 ns,
+       1.081 V at 100 ns) and is a listed miss until the paths are rebuilt.
+   * - DR17
+     - The load_train row as first written (0.1 to 10 mA at 1 MHz) is the
+       mildest train. At ff, 125 C, VIN 1.95 V with 100 pF the dead-zone
+       booster pumped the peak 432 mV above the start there, but 740 mV from
+       0 mA at 1 MHz and 742 mV from 0.1 mA at 2 MHz.
+     - medium
+     - The row takes the worst of low currents 0 and 0.1 mA, 1 and 2 MHz, and
+       0 and 100 pF, measured from the level at the low current.
+     - The step bench runs all eight trains and prints their worst as
+       train_mv (746.2 mV after extraction, from 0 mA at 2 MHz with 100 pF at
+       tt, VIN 1.95 V).

@@ -803,8 +803,8 @@ def test_train_deviation_takes_either_sign():
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     "listed miss (DR15): after a 10 to 0 mA release at ff, 125 C, VIN 1.95 V the dead-zone "
-    "booster fires while VOUT falls back from above 1.2 V, so VOUT takes more than 5 us to "
-    "come back within 6 mV"))
+    "booster fires while VOUT falls back from above 1.2 V (bx up 278 and 289 mV), and VOUT "
+    "comes back within 6 mV after 8.3 and 9.6 us with 0 and 100 pF"))
 @pytest.mark.parametrize("capacitance", ["1f", "100p"])
 def test_release_recovers_with_the_booster_at_rest(runs, capacitance):
     run = runs["release_review"]
@@ -828,8 +828,8 @@ def test_release_recovers_with_the_booster_at_rest(runs, capacitance):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss (DR16): a 0.1 to 10 mA step with 100 pF at ff, 125 C, VIN 1.95 V dips twice, "
-    "since the dead-zone booster overcorrects and VOUT rebounds before the second dip"))
+    "listed miss (DR16): a 0.1 to 10 mA step with 100 pF at ff, 125 C, VIN 1.95 V dips twice "
+    "(1.017 V at 26 ns, 1.081 V at 100 ns), since the dead-zone booster overcorrects"))
 def test_step_dips_once(runs):
     run = runs["step_review"]
     run.wait()
