@@ -14,12 +14,14 @@ from scipy.integrate import solve_ivp
 from scipy.optimize import brentq, root
 
 from ..benches.deck import NETLIST, BenchError
-from ..benches.step import design_point, run_comparison_deck
+from ..benches.step import booster_nodes, design_point, run_comparison_deck
 from ..ldo.topology import TABLE
 from .pass_table import PassTable, PassTableError, table
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 UNDERSHOOT_LIMIT_MV = 200.0
+# the model's design figures are held to the schematic's step bench within this share
+AGREEMENT = 0.2
 SETTLING_LIMIT = 5e-6
 SETTLING_BAND = 6e-3
 RELATIVE_TOLERANCE = 1e-6
@@ -63,6 +65,95 @@ class Amplifier:
                        output_conductance=self.output_conductance * factor)
 
 
+@dataclass(frozen=True, eq=False)
+class MirrorNode:
+    """The node between the PMOS copy and the NMOS mirror, held near VSS by its sink at rest.
+
+    Each row gives, at one level of the node, the currents of the sink, of the mirror's
+    diode and of its output onto the gate, the copy's current relative to its value at
+    the level where its gain was taken, and the node's capacitance. Currents are
+    interpolated linearly on asinh(I / floor), so that an exponential law stays exact
+    between rows, and the capacitance linearly.
+    """
+    voltage: tuple
+    sink: tuple
+    diode: tuple
+    output: tuple
+    copy: tuple
+    capacitance: tuple
+    floor: float = 1e-12
+
+    def __post_init__(self):
+        columns = (self.sink, self.diode, self.output, self.copy, self.capacitance)
+        if len(self.voltage) < 2 or any(len(c) != len(self.voltage) for c in columns):
+            raise StepModelError("mirror node rows need a voltage and five values each")
+        values = np.array([self.voltage, *columns], dtype=float)
+        if not np.all(np.isfinite(values)):
+            raise StepModelError("mirror node rows hold a value that is not a number")
+        if np.any(np.diff(values[0]) <= 0):
+            raise StepModelError("mirror node rows need rising voltages")
+        if np.any(values[5] <= 0):
+            raise StepModelError("mirror node capacitance must be positive")
+        object.__setattr__(self, "_levels", values[0])
+        object.__setattr__(self, "_currents", np.arcsinh(values[1:5] / self.floor))
+        object.__setattr__(self, "_capacitance", values[5])
+
+    def _current(self, row, level):
+        return self.floor * math.sinh(float(np.interp(level, self._levels, self._currents[row])))
+
+    def sink_current(self, level):
+        return self._current(0, level)
+
+    def diode_current(self, level):
+        return self._current(1, level)
+
+    def output_current(self, level):
+        return self._current(2, level)
+
+    def copy_factor(self, level):
+        return self._current(3, level)
+
+    def capacitance_at(self, level):
+        return float(np.interp(level, self._levels, self._capacitance))
+
+    def rest(self, copy):
+        """Level at which the copy's current equals the sink's and the diode's together."""
+        def excess(level):
+            return (copy * self.copy_factor(level) - self.sink_current(level)
+                    - self.diode_current(level))
+
+        low, high = self._levels[0], self._levels[-1]
+        if excess(low) < 0 or excess(high) > 0:
+            raise StepModelError(f"the mirror node has no rest level for a copy current of "
+                                 f"{copy * 1e6:.4g} uA within its rows")
+        return brentq(excess, low, high, xtol=1e-12, rtol=1e-12, maxiter=200)
+
+    def turn_on(self, copy):
+        """Level above rest at which the diode carries as much as the sink."""
+        def share(level):
+            return self.diode_current(level) - self.sink_current(level)
+
+        low, high = self.rest(copy), self._levels[-1]
+        if share(high) < 0:
+            raise StepModelError("the mirror's diode never carries the sink's current "
+                                 "within the rows")
+        return brentq(share, low, high, xtol=1e-9)
+
+    def sink_ratio(self, copy):
+        """The sink's current at turn-on over the copy's current at rest.
+
+        This is the dead zone: the copy's current must rise by this ratio before
+        the mirror node charges towards the diode's threshold.
+        """
+        return self.sink_current(self.turn_on(copy)) / copy
+
+    def charge(self, low, high):
+        """Charge that takes the node from one level to another."""
+        levels = np.linspace(low, high, 201)
+        values = np.interp(levels, self._levels, self._capacitance)
+        return float(np.sum((values[1:] + values[:-1]) * np.diff(levels)) / 2)
+
+
 @dataclass(frozen=True)
 class Booster:
     """Common-gate detector coupled to SENSE by C_b, mirrored onto the gate at gain K.
@@ -72,11 +163,21 @@ class Booster:
     sink I_st. That is I_st exp((V_S0 - V_S) / (n U_T)) in weak inversion,
     growing only quadratically once past I_spec. A specific current of None
     keeps the pure exponential. The clamp sinks g_clamp (V_S - V_S0 - v_clamp)
-    from the source node above v_clamp. The mirror pulls K (i_d - I_st) out
-    of the gate. With a mirror capacitance its input is a diode of the same
-    law loaded by that capacitance, so its pole moves with the current.
-    A sink ratio above 1 subtracts that many rest currents ahead of the gain
-    instead, so the gate sees K max(0, i_d - ratio I_st) and no standing current.
+    from the source node above v_clamp. With a clamp slope, a diode of that
+    slope replaces the bias sink and the clamp, carrying I_st exp((V_S - V_S0)
+    / (n_c U_T)). The mirror pulls K (i_d - I_st) out of the gate.
+
+    The detector's current may pass, in order, a PMOS copy whose diode node
+    carries copy_capacitance (a diode of slope copy_slope, or of the detector's
+    law), a copy gain, and either a mirror input of mirror_capacitance loaded by
+    a diode of the detector's law or a mirror node. A sink ratio above 1 subtracts
+    that many rest currents ahead of the gain, so the gate sees K max(0, i_d -
+    ratio I_st) and no standing current. A mirror node carries its own sink,
+    which sets the dead zone, and pulls its output's current, less that at rest,
+    out of the gate.
+
+    A rising booster is the pull-up: its detector acts on a rising SENSE and its
+    mirror pushes its current into the gate.
     """
     coupling: float = 2e-12
     gain: float = 30.0
@@ -88,6 +189,13 @@ class Booster:
     clamp_offset: float = 0.05
     mirror_capacitance: float = 0.0
     sink_ratio: float = 1.0
+    clamp_slope: float | None = None
+    copy_capacitance: float = 0.0
+    copy_slope: float | None = None
+    copy_gain: float = 1.0
+    mirror_node: MirrorNode | None = None
+    drain_level: float | None = None
+    rising: bool = False
 
     def __post_init__(self):
         if not self.standing > 0:
@@ -96,14 +204,43 @@ class Booster:
             raise StepModelError("the booster's source node needs some capacitance")
         if not self.sink_ratio >= 1:
             raise StepModelError(f"booster sink ratio {self.sink_ratio!r} is below 1")
+        for name in ("clamp_slope", "copy_slope"):
+            value = getattr(self, name)
+            if value is not None and not value > 0:
+                raise StepModelError(f"booster {name.replace('_', ' ')} {value!r} "
+                                     f"is not positive")
+        if not self.copy_capacitance >= 0:
+            raise StepModelError(f"booster copy capacitance {self.copy_capacitance!r} "
+                                 f"is negative")
+        if not self.copy_gain > 0:
+            raise StepModelError(f"booster copy gain {self.copy_gain!r} is not positive")
+        if self.mirror_node is not None and (self.mirror_capacitance or self.sink_ratio != 1):
+            raise StepModelError("a mirror node carries its own sink, so it takes neither "
+                                 "a mirror capacitance nor a sink ratio")
+        if self.mirror_node is None and self.copy_gain != 1:
+            raise StepModelError("a copy gain needs a mirror node, whose sink takes the "
+                                 "copied standing current")
+        if self.drain_level is not None and not (self.drain_level > 0
+                                                 and self.copy_capacitance > 0):
+            raise StepModelError("a detector drain level must be positive and needs the "
+                                 "copy's diode node, which sets the drain")
 
     def scaled(self, factor):
         """The same booster with its standing current scaled by the adaptive bias."""
+        if self.mirror_node is not None:
+            raise StepModelError("a mirror node's sink is fixed, so the booster cannot be scaled")
         return replace(self, standing=self.standing * factor)
+
+    @property
+    def sign(self):
+        """+1 when the path pulls the gate down on a falling SENSE, -1 for the pull-up."""
+        return -1 if self.rising else 1
 
     @property
     def gate_standing(self):
         """Standing current of the mirror output and its matched pull-up on the gate."""
+        if self.mirror_node is not None:
+            return 0.0
         return self.gain * self.standing if self.sink_ratio == 1 else 0.0
 
     @property
@@ -125,6 +262,40 @@ class Booster:
         rest = 2.0 * math.log(math.expm1(math.sqrt(self.standing / self.specific_current)))
         return self.specific_current * np.logaddexp(0.0, 0.5 * (rest + rise / slope)) ** 2
 
+    def detector(self, drive, drain, thermal):
+        """Current of the detector driven drive volts in its acting direction.
+
+        With a drain level the law is the forward current less the reverse current
+        at drain volts from source to drain, I_spec (F(u) - F(u - V_DS / (n U_T)))
+        with F(u) = ln^2(1 + exp(u / 2)), so that the current falls as the drain
+        closes on the source. Without one the detector is saturated.
+        """
+        if self.drain_level is None:
+            return self.device(drive, thermal)
+        slope = self.slope * thermal
+        if self.specific_current is None:
+            share = math.expm1(-drain / slope) / math.expm1(-self.drain_level / slope)
+            return self.standing * math.exp(min(drive / slope, 60.0)) * share
+        level = forward_level(self.standing / self.specific_current, self.drain_level / slope)
+        forward = level + drive / slope
+        return self.specific_current * _channel(forward, drain / slope)
+
+    def sink(self, drive, thermal):
+        """Current that the bias sink and the clamp draw from the source node.
+
+        drive is the source's move in the detector's acting direction, so the clamp
+        conducts on a negative drive.
+        """
+        if self.clamp_slope is None:
+            return self.standing + self.clamp(-drive)
+        return self.standing * math.exp(min(-drive / (self.clamp_slope * thermal), 60.0))
+
+    def copy_diode(self, rise, thermal):
+        """Current of the PMOS copy's diode driven rise volts above its rest."""
+        if self.copy_slope is None:
+            return self.device(rise, thermal)
+        return self.standing * math.exp(min(rise / (self.copy_slope * thermal), 60.0))
+
     def transconductance(self, thermal):
         step = 1e-6
         return (self.device(step, thermal) - self.device(-step, thermal)) / (2 * step)
@@ -133,8 +304,35 @@ class Booster:
         """Time constant of the mirror input at rest."""
         return self.mirror_capacitance / self.transconductance(thermal)
 
+    def copy_time(self, thermal):
+        """Time constant of the PMOS copy's diode node at rest."""
+        step = 1e-6
+        conductance = (self.copy_diode(step, thermal)
+                       - self.copy_diode(-step, thermal)) / (2 * step)
+        return self.copy_capacitance / conductance
+
+    def coupling_share(self):
+        """Share of a step of SENSE that reaches the detector's source."""
+        return self.coupling / (self.coupling + self.source_capacitance)
+
+    def node_rest(self):
+        """Rest level of the mirror node."""
+        return self.mirror_node.rest(self.copy_gain * self.standing)
+
     def clamp(self, drop):
         return self.clamp_conductance * max(0.0, drop - self.clamp_offset)
+
+
+def _channel(level, drop):
+    """I / I_spec of the EKV law, forward level less the reverse level drop below it."""
+    return (np.logaddexp(0.0, 0.5 * level) ** 2
+            - np.logaddexp(0.0, 0.5 * (level - drop)) ** 2)
+
+
+@lru_cache(maxsize=None)
+def forward_level(ratio, drop):
+    """Forward level u at which the EKV law carries ratio I_spec with the drain drop below it."""
+    return brentq(lambda level: _channel(level, drop) - ratio, -200.0, 200.0, xtol=1e-12)
 
 
 @dataclass(frozen=True)
@@ -179,10 +377,11 @@ def load_step(initial, final, at=0.2e-6, ramp=100e-9):
 
 @dataclass(frozen=True, eq=False)
 class Regulator:
-    """The two-node circuit: pass array, amplifier, CC, C_OUT, C_LOAD, string and booster.
+    """The two-node circuit: pass array, amplifier, CC, C_OUT, C_LOAD, string, booster, pull-up.
 
     A gate capacitance of None takes m cgg from the table at the bias of the
-    moment, so the gate node carries the finger's own capacitance curve.
+    moment, so the gate node carries the finger's own capacitance curve. The
+    pull-up is a rising booster and is absent unless given.
     """
     table: PassTable
     vin: float
@@ -195,10 +394,23 @@ class Regulator:
     gate_capacitance: float | None = None
     amplifier: Amplifier = field(default_factory=Amplifier)
     booster: Booster | None = None
+    pull_up: Booster | None = None
+
+    def __post_init__(self):
+        if self.booster is not None and self.booster.rising:
+            raise StepModelError("the booster must act on a falling SENSE")
+        if self.pull_up is not None and not self.pull_up.rising:
+            raise StepModelError("the pull-up must act on a rising SENSE")
 
     @property
     def thermal(self):
         return BOLTZMANN_OVER_CHARGE * (self.table.temperature + 273.15)
+
+    @property
+    def paths(self):
+        """The booster and the pull-up, where present, by name."""
+        return {name: path for name, path in (("booster", self.booster),
+                                              ("pull_up", self.pull_up)) if path is not None}
 
     def pass_current(self, gate, out):
         return self.fingers * self.table.finger_current(self.vin - gate, self.vin - out)
@@ -253,89 +465,141 @@ def operating_point(regulator, load, rest=None):
 class _Network:
     """Capacitance matrix and node currents of the regulator around one operating point.
 
-    States are V_G, V_OUT, then with a booster the detector source deviation
-    V_S - V_S0 and, with a mirror capacitance, the mirror input's deviation.
-    The open form drives SENSE from outside and adds a replica detector node
-    on VOUT, so that VOUT sees the same load that SENSE puts on it in the
-    closed loop.
+    States are V_G and V_OUT, then for the booster and for the pull-up in turn the
+    detector source deviation V_S - V_S0 and, where present, the copy's diode rise,
+    the mirror input's rise and the mirror node's level. The open form drives SENSE
+    from outside and adds a replica detector node on VOUT for each path, so that
+    VOUT sees the same load that SENSE puts on it in the closed loop.
     """
 
     def __init__(self, regulator, point, open_loop=False):
         self.r = regulator
         self.point = point
         self.open = open_loop
-        b = regulator.booster
-        self.pole = b is not None and b.mirror_capacitance > 0
-        self.size = 2 + (b is not None) + self.pole + (b is not None and open_loop)
         self.thermal = regulator.thermal
-        self.fixed_gate = regulator.gate_capacitance is not None
+        self.paths = []
+        size = 2
+        for name, path in regulator.paths.items():
+            index = {}
+            for state, present in (("source", True), ("copy", path.copy_capacitance > 0),
+                                   ("mirror", path.mirror_capacitance > 0),
+                                   ("node", path.mirror_node is not None),
+                                   ("replica", open_loop)):
+                if present:
+                    index[state] = size
+                    size += 1
+            rest = path.node_rest() if path.mirror_node is not None else None
+            self.paths.append((name, path, index, rest))
+        self.size = size
+        self.fixed = (regulator.gate_capacitance is not None
+                      and all(rest is None for *_, rest in self.paths))
         self.mass = self._mass()
         self.inverse = np.linalg.inv(self.mass)
 
     def _mass(self):
-        r, b = self.r, self.r.booster
+        r = self.r
         cc = r.compensation
         m = np.zeros((self.size, self.size))
         m[0, 0] = self.point.gate_capacitance + cc
         m[0, 1] = m[1, 0] = -cc
         m[1, 1] = r.output_capacitance + r.load_capacitance + cc
-        if b is not None:
-            cs = b.coupling + b.source_capacitance
-            m[1, 1] += b.coupling
-            m[2, 2] = cs
-            if self.pole:
-                m[3, 3] = b.mirror_capacitance
+        for _, path, index, rest in self.paths:
+            source = index["source"]
+            cs = path.coupling + path.source_capacitance
+            m[1, 1] += path.coupling
+            m[source, source] = cs
             if self.open:
-                replica = self.size - 1
-                m[1, replica] = m[replica, 1] = -b.coupling
+                replica = index["replica"]
+                m[1, replica] = m[replica, 1] = -path.coupling
                 m[replica, replica] = cs
             else:
-                m[1, 2] = m[2, 1] = -b.coupling
+                m[1, source] = m[source, 1] = -path.coupling
+            if "copy" in index:
+                m[index["copy"], index["copy"]] = path.copy_capacitance
+            if "mirror" in index:
+                m[index["mirror"], index["mirror"]] = path.mirror_capacitance
+            if "node" in index:
+                m[index["node"], index["node"]] = path.mirror_node.capacitance_at(rest)
         return m
 
     def mass_at(self, x):
-        """Capacitance matrix with the gate capacitance at the bias of state x."""
-        if self.fixed_gate:
+        """Capacitance matrix with the gate's and the mirror nodes' capacitances of state x."""
+        if self.fixed:
             return self.mass
         r = self.r
         m = self.mass.copy()
-        m[0, 0] += (r.fingers * r.table.finger_cgg(r.vin - x[0], r.vin - x[1])
-                    - self.point.gate_capacitance)
+        if r.gate_capacitance is None:
+            m[0, 0] += (r.fingers * r.table.finger_cgg(r.vin - x[0], r.vin - x[1])
+                        - self.point.gate_capacitance)
+        for _, path, index, _ in self.paths:
+            if "node" in index:
+                node = index["node"]
+                m[node, node] = path.mirror_node.capacitance_at(x[node])
         return m
 
     @property
     def injection(self):
         """Column by which dV_SENSE/dt drives the states in the open form."""
         column = np.zeros(self.size)
-        if self.r.booster is not None:
-            column[2] = self.r.booster.coupling
+        for _, path, index, _ in self.paths:
+            column[index["source"]] = path.coupling
         return column
 
+    def _detector(self, path, x, node, f, rise=0.0):
+        """Current of a detector whose source deviation is state node, after its node sums.
+
+        rise is the copy diode's rise, by which the detector's drain follows its source.
+        """
+        drive = -path.sign * x[node]
+        drain = None if path.drain_level is None else path.drain_level + drive - rise
+        detector = path.detector(drive, drain, self.thermal)
+        f[node] = path.sign * (detector - path.sink(drive, self.thermal))
+        return detector
+
     def currents(self, x, sense, load):
-        r, b = self.r, self.r.booster
+        r = self.r
         gate, out = x[0], x[1]
         f = np.empty(self.size)
         f[0] = r.amplifier.current(sense, r.reference, gate, self.point.rest)
         f[1] = r.pass_current(gate, out) - out / r.string_resistance - load
-        if b is not None:
-            detector = b.device(-x[2], self.thermal)
-            f[2] = detector - b.standing - b.clamp(x[2])
-            if self.pole:
-                diode = b.device(x[3], self.thermal)
-                f[3] = detector - diode
-                f[0] -= b.pull(diode)
+        for _, path, index, rest in self.paths:
+            rise = x[index["copy"]] if "copy" in index else 0.0
+            current = self._detector(path, x, index["source"], f, rise)
+            if "copy" in index:
+                copy = index["copy"]
+                diode = path.copy_diode(x[copy], self.thermal)
+                f[copy] = current - diode
+                current = diode
+            current *= path.copy_gain
+            if "node" in index:
+                node, level = path.mirror_node, x[index["node"]]
+                f[index["node"]] = (current * node.copy_factor(level) - node.sink_current(level)
+                                    - node.diode_current(level))
+                pull = node.output_current(level) - node.output_current(rest)
+            elif "mirror" in index:
+                mirror = index["mirror"]
+                diode = path.device(x[mirror], self.thermal)
+                f[mirror] = current - diode
+                pull = path.pull(diode)
             else:
-                f[0] -= b.pull(detector)
+                pull = path.pull(current)
+            f[0] -= path.sign * pull
             if self.open:
-                replica = x[self.size - 1]
-                f[self.size - 1] = (b.device(-replica, self.thermal) - b.standing
-                                    - b.clamp(replica))
+                self._detector(path, x, index["replica"], f)
         return f
 
     def rest_state(self):
         x = np.zeros(self.size)
         x[0], x[1] = self.point.gate, self.point.out
+        for _, _, index, rest in self.paths:
+            if rest is not None:
+                x[index["node"]] = rest
         return x
+
+    def named(self, states):
+        """The rows of the path states by name, booster.source, pull_up.node and so on."""
+        return {f"{name}.{state}": states[row] for name, _, index, _ in self.paths
+                for state, row in index.items()}
 
 
 @dataclass(eq=False)
@@ -346,7 +610,7 @@ class Transient:
     time: np.ndarray
     gate: np.ndarray
     out: np.ndarray
-    source: np.ndarray | None
+    nodes: dict
     left_table: bool
 
     @cached_property
@@ -368,7 +632,7 @@ def simulate(regulator, load, duration, max_step=None, rtol=RELATIVE_TOLERANCE):
     max_step = max_step or ramp / STEPS_PER_RAMP
     atol = np.full(network.size, VOLTAGE_TOLERANCE)
 
-    if network.fixed_gate:
+    if network.fixed:
         def rate(t, x):
             return network.inverse @ network.currents(x, x[1], load.current(t))
     else:
@@ -384,14 +648,20 @@ def simulate(regulator, load, duration, max_step=None, rtol=RELATIVE_TOLERANCE):
     gate, out = solution.y[0], solution.y[1]
     grid = regulator.table
     left = not all(grid.inside(regulator.vin - g, regulator.vin - o) for g, o in zip(gate, out))
-    source = solution.y[2] if regulator.booster is not None else None
-    return Transient(regulator, load, point, solution.t, gate, out, source, left)
+    return Transient(regulator, load, point, solution.t, gate, out,
+                     network.named(solution.y), left)
 
 
 def undershoot(transient):
     """Largest drop of VOUT below its initial DC value from the load step on, in mV."""
     after = transient.time >= transient.load.start
     return max(0.0, (transient.initial.out - float(np.min(transient.out[after]))) * 1e3)
+
+
+def overshoot(transient):
+    """Largest rise of VOUT above its initial DC value from the load change on, in mV."""
+    after = transient.time >= transient.load.start
+    return max(0.0, (float(np.max(transient.out[after])) - transient.initial.out) * 1e3)
 
 
 def settling_time(transient, band=SETTLING_BAND, final=None):
@@ -418,6 +688,11 @@ def settling_time(transient, band=SETTLING_BAND, final=None):
 def meets(value, limit):
     """True when a figure is within its upper limit; a figure that is not a number fails."""
     return not math.isnan(value) and value <= limit
+
+
+def agrees(model, bench, share=AGREEMENT):
+    """True when a model figure is a number within a share of the bench's figure."""
+    return not math.isnan(model) and abs(model - bench) <= share * abs(bench)
 
 
 def worst(figures):
@@ -501,6 +776,9 @@ def loop_gain(regulator, load, frequencies=FREQUENCIES):
 
 STEP = dict(initial=0.1e-3, final=10e-3, at=0.2e-6, ramp=100e-9)
 STEP_RUN = 1.5e-6
+# the step bench reads the release's peak over the 6 us after its start
+RELEASE = dict(initial=10e-3, final=0.0, at=0.2e-6, ramp=100e-9)
+RELEASE_RUN = 6.2e-6
 
 
 @dataclass(frozen=True)
@@ -551,6 +829,14 @@ def step_figures(regulator):
     after = run.time >= run.load.start
     lowest = run.time[after][np.argmin(run.out[after])]
     return dict(undershoot_mv=undershoot(run), minimum_ns=(lowest - run.load.start) * 1e9)
+
+
+def release_figures(regulator):
+    """Overshoot in mV and time of the peak after the ramp start in ns, 10 to 0 mA."""
+    run = simulate(regulator, load_step(**RELEASE), RELEASE_RUN)
+    after = run.time >= run.load.start
+    highest = run.time[after][np.argmax(run.out[after])]
+    return dict(overshoot_mv=overshoot(run), peak_ns=(highest - run.load.start) * 1e9)
 
 
 SIZING_ROWS = (("ff_hot", 1.95), ("tt", 1.5), ("ss_cold", 1.5))
@@ -684,8 +970,8 @@ def size(jobs=None):
     return picks, dict(sorted(summary.items()))
 
 
-DESIGN_ROWS = (("ff_hot", 1.95), ("tt", 1.5), ("ss_cold", 1.5), ("ss_hot", 1.5))
-DESIGN_SINK_RATIO = 2.0
+DESIGN_ROWS = (("ss_hot", 1.5), ("ff_hot", 1.95), ("ss_cold", 1.5))
+HEAVY_LOAD = 10e-3
 # every capacitor of the design is an array of 30 x 30 um MiM units of 1.8228 pF
 MIM_MODEL = "cap_mim_m3_1"
 MIM_UNIT_SIZE = 30.0
@@ -725,40 +1011,135 @@ def design_values(sizes=TABLE):
                         output["m"] / diode["m"])
 
 
-def design_regulator(point, load_capacitance, values=None, sink_ratio=DESIGN_SINK_RATIO):
-    """The chosen design in the model, with the amplifier and detector of an operating point.
+def detector_law(point, thermal):
+    """Specific current and drain level of the detector's law, from its operating point.
 
-    Both amplifier limits take the folding current, and the mirror input carries K + 1
-    unit gates as in the sizing study.
+    Driven at its source with its body at VSS, the detector follows the EKV law with a
+    slope of 1. Its source transconductance g_ms = gm + gmbs + gds and its current fix
+    the forward level u and I_spec at the drain level V_DS of the point, by
+    g_ms U_T / I = q (1 - exp(-q)) / (F(u) - F(u - V_DS / U_T)) with q = sqrt(F(u)).
+    A ratio at or above the weak-inversion value 1 / (1 - exp(-V_DS / U_T)) gives the
+    pure exponential.
+    """
+    drain = point.copy_node - point.source
+    if not drain > 0:
+        raise StepModelError(f"the detector at {point.corner} has its drain at or below "
+                             f"its source ({drain:.4g} V)")
+    drop = drain / thermal
+    ratio = point.source_transconductance * thermal / point.detector_current
+    if not ratio > 0:
+        raise StepModelError(f"the detector at {point.corner} has no source transconductance")
+    if ratio * -math.expm1(-drop) >= 1:
+        return None, drain
+
+    def excess(level):
+        charge = float(np.logaddexp(0.0, 0.5 * level))
+        return charge * -math.expm1(-charge) / _channel(level, drop) - ratio
+
+    low, high = -60.0, 400.0
+    if excess(high) > 0:
+        raise StepModelError(f"the detector at {point.corner} has a source transconductance "
+                             f"too low for its law (g_ms U_T / I = {ratio:.4g})")
+    level = brentq(excess, low, high, xtol=1e-12)
+    return point.detector_current / _channel(level, drop), drain
+
+
+def design_mirror_node(point, nodes):
+    """The mirror node of a design point's sweep, with the copy's current relative to rest."""
+    reference = float(np.interp(point.mirror_node, nodes.mirror_voltage, nodes.mirror_copy))
+    return MirrorNode(nodes.mirror_voltage, nodes.mirror_sink, nodes.mirror_diode,
+                      nodes.mirror_output, tuple(np.array(nodes.mirror_copy) / reference),
+                      nodes.mirror_capacitance)
+
+
+def design_booster(point, nodes, values, thermal):
+    """The booster of the schematic at a design point.
+
+    The detector, the clamp diode and the copy's diode take their rest currents and
+    slopes from the regulator's operating point, the source and copy capacitances and
+    the mirror node from the kit's devices held at that point's node levels.
+    """
+    specific, drain = detector_law(point, thermal)
+    return Booster(coupling=values.coupling, gain=values.gain,
+                   standing=point.detector_current, slope=1.0, specific_current=specific,
+                   drain_level=drain, source_capacitance=nodes.source_capacitance,
+                   clamp_slope=point.clamp_current / (point.clamp_conductance * thermal),
+                   copy_capacitance=nodes.copy_capacitance,
+                   copy_slope=point.load_current / (point.load_conductance * thermal),
+                   copy_gain=point.copy_current / point.detector_current,
+                   mirror_node=design_mirror_node(point, nodes))
+
+
+def design_regulator(point, nodes, load_capacitance, values=None):
+    """The chosen design in the model, with the amplifier and booster of an operating point.
+
+    Both amplifier limits take the folding current.
     """
     values = values or design_values()
+    table = corner_table(point.corner)
+    thermal = BOLTZMANN_OVER_CHARGE * (table.temperature + 273.15)
     amplifier = Amplifier(transconductance=point.transconductance,
                           sink_limit=point.fold_current, source_limit=point.fold_current)
-    booster = Booster(coupling=values.coupling, gain=values.gain,
-                      standing=point.detector_current, sink_ratio=sink_ratio,
-                      mirror_capacitance=(values.gain + 1) * MIRROR_UNIT_CAPACITANCE)
-    return Regulator(corner_table(point.corner), point.vin,
-                     compensation=values.compensation,
+    return Regulator(table, point.vin, compensation=values.compensation,
                      output_capacitance=values.output_capacitance,
-                     load_capacitance=load_capacitance, amplifier=amplifier, booster=booster)
+                     load_capacitance=load_capacitance, amplifier=amplifier,
+                     booster=design_booster(point, nodes, values, thermal))
 
 
-def design(netlist=NETLIST):
-    """Operating points and model figures of the chosen design, by row label.
+def booster_figures(booster, thermal):
+    """The booster's parameters as the design command prints them."""
+    node = booster.mirror_node
+    copy = booster.copy_gain * booster.standing
+    rest, on = node.rest(copy), node.turn_on(copy)
+    specific = booster.specific_current
+    return dict(detector_ua=booster.standing * 1e6,
+                specific_current_ua=math.inf if specific is None else specific * 1e6,
+                drain_level_v=booster.drain_level,
+                source_capacitance_ff=booster.source_capacitance * 1e15,
+                coupling_share=booster.coupling_share(),
+                clamp_slope=booster.clamp_slope,
+                copy_capacitance_ff=booster.copy_capacitance * 1e15,
+                copy_slope=booster.copy_slope,
+                copy_time_ns=booster.copy_time(thermal) * 1e9,
+                copy_gain=booster.copy_gain,
+                mirror_rest_v=rest, mirror_turn_on_v=on,
+                mirror_capacitance_rest_ff=node.capacitance_at(rest) * 1e15,
+                mirror_capacitance_turn_on_ff=node.capacitance_at(on) * 1e15,
+                mirror_charge_fc=node.charge(rest, on) * 1e15,
+                dead_zone=node.sink_ratio(copy))
 
-    Each row is run with the sink ratio of 2 and again with the tail ratio of its
-    operating point.
+
+def design_row(corner, vin, netlist=NETLIST):
+    """Operating points, booster nodes and model figures of one corner.
+
+    The undershoot starts from the point at 0.1 mA and the overshoot from the point
+    at 10 mA, each at 0 and 100 pF.
     """
     values = design_values()
-    points, figures = {}, {}
-    for corner, vin in DESIGN_ROWS:
-        point = points[corner] = design_point(corner, vin, netlist)
-        for capacitance in LOAD_CAPACITANCES:
-            row = step_figures(design_regulator(point, capacitance, values))
-            again = design_regulator(point, capacitance, values, max(1.0, point.tail_ratio))
-            row["tail_ratio_undershoot_mv"] = step_figures(again)["undershoot_mv"]
-            figures[_label(corner, capacitance)] = row
-    return values, points, figures
+    light = design_point(corner, vin, netlist)
+    heavy = design_point(corner, vin, netlist, load=HEAVY_LOAD)
+    light_nodes, heavy_nodes = booster_nodes(light), booster_nodes(heavy)
+    figures = {}
+    for capacitance in LOAD_CAPACITANCES:
+        suffix = "_cmax" if capacitance else ""
+        step = step_figures(design_regulator(light, light_nodes, capacitance, values))
+        release = release_figures(design_regulator(heavy, heavy_nodes, capacitance, values))
+        figures[f"undershoot{suffix}_mv"] = step["undershoot_mv"]
+        figures[f"minimum{suffix}_ns"] = step["minimum_ns"]
+        figures[f"overshoot{suffix}_mv"] = release["overshoot_mv"]
+        figures[f"peak{suffix}_ns"] = release["peak_ns"]
+    thermal = BOLTZMANN_OVER_CHARGE * (corner_table(corner).temperature + 273.15)
+    boosters = {load: booster_figures(design_booster(point, nodes, values, thermal), thermal)
+                for load, point, nodes in (("light", light, light_nodes),
+                                           ("heavy", heavy, heavy_nodes))}
+    return dict(light=light, heavy=heavy, boosters=boosters, figures=figures)
+
+
+def design(netlist=NETLIST, jobs=None):
+    """Operating points, booster parameters and model figures of the chosen design, by corner."""
+    with ProcessPoolExecutor(max_workers=jobs or len(DESIGN_ROWS)) as pool:
+        rows = pool.map(design_row, *zip(*DESIGN_ROWS), [netlist] * len(DESIGN_ROWS))
+        return dict(zip((corner for corner, _ in DESIGN_ROWS), rows))
 
 
 def _print_figures(prefix, figures, digits=1):
@@ -828,22 +1209,23 @@ def main(argv=None):
                 error = model["undershoot_mv"] / deck[case.name]["undershoot_mv"] - 1
                 print(f"error.{case.name}.undershoot_pct = {100 * error:+.2f}")
         elif args.command == "design":
-            values, points, figures = design()
+            values = design_values()
             print(f"design.cc_pf = {values.compensation * 1e12:.4g}")
             print(f"design.c_out_pf = {values.output_capacitance * 1e12:.4g}")
             print(f"design.c_b_pf = {values.coupling * 1e12:.4g}")
             print(f"design.k = {values.gain:g}")
-            print(f"design.sink_ratio = {DESIGN_SINK_RATIO:g}")
-            for corner, point in points.items():
-                print(f"design.{corner}.vin_v = {point.vin:g}")
-                print(f"design.{corner}.vout_v = {point.vout:.4f}")
-                print(f"design.{corner}.gm_ea_us = {point.transconductance * 1e6:.2f}")
-                print(f"design.{corner}.sink_limit_ua = {point.fold_current * 1e6:.3f}")
-                print(f"design.{corner}.detector_ua = {point.detector_current * 1e6:.3f}")
-                print(f"design.{corner}.tail_ua = {point.tail_current * 1e6:.3f}")
-                print(f"design.{corner}.tail_ratio = {point.tail_ratio:.3f}")
-            for label, row in figures.items():
-                _print_figures(f"design.{label}.", row)
+            for corner, row in design().items():
+                for load in ("light", "heavy"):
+                    point = row[load]
+                    prefix = f"design.{corner}.{load}"
+                    print(f"{prefix}.vin_v = {point.vin:g}")
+                    print(f"{prefix}.load_ma = {point.load * 1e3:g}")
+                    print(f"{prefix}.vout_v = {point.vout:.4f}")
+                    print(f"{prefix}.gm_ea_us = {point.transconductance * 1e6:.2f}")
+                    print(f"{prefix}.sink_limit_ua = {point.fold_current * 1e6:.3f}")
+                    print(f"{prefix}.tail_ua = {point.tail_current * 1e6:.3f}")
+                    _print_figures(f"{prefix}.", row["boosters"][load], digits=4)
+                _print_figures(f"design.{corner}.", row["figures"])
         else:
             picks, summary = size(args.jobs)
             for name in ("meets_limit", "meets_target"):
