@@ -1,10 +1,11 @@
 import argparse
-import os
 import subprocess
 import sys
 import tempfile
 from collections import OrderedDict
 from pathlib import Path
+
+from .spice.library import LibraryError, kit_root
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "magic" / "extract.tcl"
@@ -160,8 +161,8 @@ def merge(text, cell, order):
 
 def extract(gds, cell, out_dir, mode="c"):
     """Magic's flat netlist of cell with capacitance, and wiring resistance in mode rc."""
-    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / \
-        "sky130A.magicrc"
+    kit = kit_root()
+    rc = kit / "libs.tech" / "magic" / f"{kit.name}.magicrc"
     target = Path(out_dir) / f"{cell}.magic.spice"
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(SCRIPT),
                           str(Path(gds).resolve()), cell, str(target.resolve()), mode],
@@ -183,7 +184,7 @@ def main(argv=None):
         with tempfile.TemporaryDirectory() as work:
             text = extract(args.gds, args.cell, work)
         merged = merge(text, args.cell, order)
-    except (NetlistError, OSError, subprocess.TimeoutExpired) as error:
+    except (NetlistError, LibraryError, OSError, subprocess.TimeoutExpired) as error:
         print(f"extracted: {error}", file=sys.stderr)
         return 1
     out = Path(args.out)

@@ -1,5 +1,4 @@
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -8,7 +7,7 @@ from pathlib import Path
 
 from .extracted import NetlistError, extract, renamed
 from .ldo.topology import REGULATOR_PORTS
-from .spice.library import SPICEINIT
+from .spice.library import SPICEINIT, LibraryError, default_library
 
 LIMIT_MV = 15.0
 PIECE = re.compile(r"^(?:xdut\.)?(vin|vout)(?:\.[tn]\d+)?$")
@@ -75,8 +74,7 @@ def drops(voltages):
 
 
 def measure(gds, corner="tt", temp=27, vin=1.5, load="10m", work=None):
-    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / \
-        "sky130.lib.spice"
+    lib = default_library()
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(work or scratch)
         folder.mkdir(parents=True, exist_ok=True)
@@ -101,7 +99,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         result = measure(args.gds, work=args.work)
-    except (WiringError, NetlistError, OSError, subprocess.TimeoutExpired) as error:
+    except (WiringError, NetlistError, LibraryError, OSError, subprocess.TimeoutExpired) as error:
         print(f"wiring: error: {error}", file=sys.stderr)
         return 2
     print(f"vin_drop_mv = {result['vin']:.2f}")

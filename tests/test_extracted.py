@@ -146,7 +146,7 @@ def test_merged_netlist_simulates_as_magic_wrote_it(tmp_path):
     """
     from jurycell.layout import ldo
     from jurycell.ldo import topology
-    from jurycell.spice.library import SPICEINIT
+    from jurycell.spice.library import SPICEINIT, default_library
     (tmp_path / ".spiceinit").write_text(SPICEINIT)
     gds = tmp_path / "ldo.gds"
     ldo.build(topology.load()).write(str(gds))
@@ -154,8 +154,7 @@ def test_merged_netlist_simulates_as_magic_wrote_it(tmp_path):
     order = topology.REGULATOR_PORTS
     (tmp_path / "raw.spice").write_text(extracted.renamed(raw, "ldo", order))
     (tmp_path / "merged.spice").write_text(merge(raw, "ldo", order))
-    lib = Path(extracted.os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / \
-        "combined" / "sky130.lib.spice"
+    lib = default_library()
     values = {}
     for name in ("raw", "merged"):
         deck = tmp_path / f"{name}.cir"

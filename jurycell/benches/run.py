@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..spice.library import SPICEINIT, default_library
+from ..spice.library import SPICEINIT, kit_root
 from .deck import WINDOW, BenchError
 
 TIMEOUT = 600
@@ -153,7 +153,7 @@ def run_batch(text, name):
     from the deck's own folder. The deck must echo its ngbehavior, and a run whose mode
     is not the kit's HSPICE compatibility mode fails.
     """
-    root = default_library().parents[3]
+    root = kit_root().parent
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
         (folder / ".spiceinit").write_text(SPICEINIT)

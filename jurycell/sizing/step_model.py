@@ -16,6 +16,7 @@ from scipy.optimize import brentq, root
 from ..benches.deck import NETLIST, BenchError
 from ..benches.step import design_point, run_comparison_deck
 from ..ldo.topology import TABLE
+from ..spice.library import LibraryError
 from .pass_table import PassTable, PassTableError, table
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
@@ -854,7 +855,7 @@ def main(argv=None):
             for (share, gate_standing), value in summary.items():
                 print(f"best.k_c_b_{share:g}cc.k_i_st_{gate_standing * 1e6:g}ua"
                       f".worst_undershoot_mv = {value:.1f}")
-    except (StepModelError, PassTableError, BenchError) as error:
+    except (StepModelError, PassTableError, BenchError, LibraryError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -23,6 +23,10 @@ class UnknownCornerError(LibraryError):
     pass
 
 
+class KitError(LibraryError):
+    """PDK_ROOT is unset or holds no sky130A kit."""
+
+
 class ModelRangeError(LibraryError):
     """A width or length lies outside every model bin of the device."""
 
@@ -36,9 +40,19 @@ class Bin:
     wmax: float
 
 
+def kit_root():
+    """The sky130A kit under $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set; set it to the folder that holds the sky130A kit")
+    kit = Path(root) / "sky130A"
+    if not kit.is_dir():
+        raise KitError(f"PDK_ROOT={root} holds no sky130A kit")
+    return kit.resolve()
+
+
 def default_library():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    return root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    return kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
 def _library_path(library):

@@ -1,5 +1,5 @@
 no-load phase margin at ff, 125 C, VIN 1.95 V
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
 .temp 125
 
 .param gm_ea=100u cc=10p c_out=40p i_load=0

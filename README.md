@@ -22,6 +22,8 @@ The limits are copied unchanged from the project's locked specification into `si
 | ngspice with the kit's `sky130.lib.spice` | simulation |
 | Magic, netgen, KLayout | DRC, extraction and LVS, through `signoff`; Magic also for the project's extractions (`magic/extract.tcl`) |
 
+The kit is sky130A in the folder that `PDK_ROOT` names, and xschem also reads its name from `PDK`. There is no default folder, so a command run without `PDK_ROOT`, or with a `PDK_ROOT` that holds no sky130A, stops with an error that names it.
+
 The Python packages are pinned in `pyproject.toml` (numpy, scipy, klayout, gdstk, jinja2, spicelib, pytest). Every package named in the requirements is served here, so none is replaced.
 
 ## Primitive cells
