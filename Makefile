@@ -6,7 +6,7 @@ CHECKED := $(shell $(PYTHON) -c "import tomllib; print(' '.join(n for n, s in to
 BENCHES := $(basename $(notdir $(wildcard xschem/tb/*.sch)))
 REGULATOR := ldo_amplifier ldo
 
-.PHONY: all install layout netlists benches extracted checks test signoff clean
+.PHONY: all install layout netlists benches extracted unmerged checks test signoff clean
 
 all: layout netlists benches extracted
 
@@ -23,6 +23,13 @@ extracted: build/merged/ldo.spice
 
 build/merged/ldo.spice: layout build/netlist/ldo.spice
 	$(PYTHON) -m jurycell.extracted build/gds/ldo.gds ldo build/netlist/ldo.spice $@
+
+# Magic's netlists finger by finger, without and with wiring resistance, for the start-up
+# deck tests/cases/extraction_speed/startup.cir
+unmerged: build/unmerged/ldo.c.spice build/unmerged/ldo.rc.spice
+
+build/unmerged/ldo.%.spice: layout build/netlist/ldo.spice
+	$(PYTHON) -m jurycell.extracted --mode $* --unmerged build/gds/ldo.gds ldo build/netlist/ldo.spice $@
 
 netlists: $(CELLS:%=build/netlist/%.spice) $(REGULATOR:%=build/netlist/%.spice)
 

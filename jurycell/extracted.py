@@ -178,19 +178,28 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("schematic", help="netlist that gives the port order")
     parser.add_argument("out")
+    parser.add_argument("--mode", choices=("c", "rc"), default="c",
+                        help="rc adds the wiring resistance")
+    parser.add_argument("--unmerged", action="store_true",
+                        help="keep every finger on a line of its own")
     args = parser.parse_args(argv)
+    if args.mode == "rc" and not args.unmerged:
+        parser.error("a netlist with wiring resistance cannot be merged; add --unmerged")
     try:
         order = ports(Path(args.schematic).read_text(), args.cell)
         with tempfile.TemporaryDirectory() as work:
-            text = extract(args.gds, args.cell, work)
-        merged = merge(text, args.cell, order)
+            text = extract(args.gds, args.cell, work, args.mode)
+        if args.unmerged:
+            netlist, how = renamed(text, args.cell, order), "renamed"
+        else:
+            netlist, how = merge(text, args.cell, order), "merged"
     except (NetlistError, LibraryError, OSError, subprocess.TimeoutExpired) as error:
         print(f"extracted: {error}", file=sys.stderr)
         return 1
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(f"* {args.cell}, extracted by magic/extract.tcl and merged by "
-                   f"python -m jurycell.extracted\n" + merged)
+    out.write_text(f"* {args.cell}, extracted by magic/extract.tcl in mode {args.mode} and "
+                   f"{how} by python -m jurycell.extracted\n" + netlist)
     print(out)
     return 0
 
