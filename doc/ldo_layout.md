@@ -79,7 +79,20 @@ These figures come from that command on this tree. A hand calculation in `tests/
 
 The regulator is judged on `build/merged/ldo.spice`, which `python -m jurycell.extracted` (called by `make extracted`) writes from Magic's flat extraction of the layout with device and wiring capacitance (`magic/extract.tcl`, mode c). Fingers with the same nodes, model and size become one instance with m, with their junction areas and perimeters averaged per finger, and drain and source are put in name order first, since Magic may name either end of a finger its drain. The sign-off command checks that this netlist matches the schematic and holds at least half of its own extraction's capacitance, and runs every bench on it.
 
-Magic's extraction gives each of the 721 fingers its own instance, and with wiring resistance at the sign-off command's detail it adds some 70,400 resistors and keeps every finger on nodes of its own, so that no merge is possible (a strict expected failure in `tests/test_extracted.py`, listed in `signoff/pending`). On one core of this machine, with the kit's models loaded in HSPICE mode, a 5 us start-up at tt and VIN 1.5 V took 6.6 s on the merged netlist, 13.2 s on the finger-by-finger C netlist, 172.5 s with wiring resistance and 41.3 s with wiring resistance and KLU. The netlists came from `magic/extract.tcl` in both modes on commit b31f9f7's layout, and each ran in the deck `tests/cases/extraction_speed/startup.cir`, with `.options klu` added for the last. The benches run some 9,500 us of transient over all corners and Monte Carlo samples (dc 230 us, step 145 us and start-up 31 us a corner, 50 us a sample), so wiring resistance enters sign-off only through the drop check above, and the wiring's resistance in the transient and ac rows is not simulated. At the end of that 5 us start-up, VOUT stood 10.5 mV higher with wiring resistance than without, while still rising, and the rows were not compared. `tests/test_extracted.py` checks the merge with a second simulation: Magic's finger-by-finger netlist and the merged one give the same VOUT and supply current at 10 mA within 0.5 mV and 0.1%, once both are solved to tight tolerances.
+Magic's extraction gives each of the 721 fingers its own instance, and with wiring resistance at the sign-off command's detail it adds some 70,400 resistors and keeps every finger on nodes of its own, so that no merge is possible (a strict expected failure in `tests/test_extracted.py`, listed in `signoff/pending`).
+
+The deck `tests/cases/extraction_speed/startup.cir` powers the regulator up from zero for 5 us at tt, 27 C and VIN 1.5 V, with SENSE on VOUT and no load, on the netlist that `LDO_NETLIST` names. It runs in batch from a folder that holds the project's .spiceinit, which sets the kit's HSPICE mode and one thread. `make unmerged` writes Magic's finger-by-finger netlists in both modes into `build/unmerged/`. In the run of 2026-12-25, on the layout of commit 84a072b with ngspice-45, each netlist was started as `time LDO_NETLIST=NETLIST taskset -c 0 ngspice -b tests/cases/extraction_speed/startup.cir` on one core, while other jobs used the rest of the machine. For KLU, `.options klu` was added after the `.temp` card. The times include model loading.
+
+| netlist | solver | runs | time | VOUT at 5 us |
+| --- | --- | --- | --- | --- |
+| `build/merged/ldo.spice` | Sparse | 3 | 5.6 to 6.0 s | 1.15278 V |
+| `build/unmerged/ldo.c.spice` | Sparse | 3 | 11.7 to 13.9 s | 1.15277 V |
+| `build/unmerged/ldo.rc.spice` | Sparse | 2 | 488.9 and 497.7 s | 1.16322 V |
+| `build/unmerged/ldo.rc.spice` | KLU | 2 | 97.0 and 103.6 s | 1.16322 V |
+
+`tests/test_startup_deck.py` runs the deck on a fresh merged extraction and requires it to end with VOUT between 1.0 and 1.3 V.
+
+The benches run some 9,500 us of transient over all corners and Monte Carlo samples (dc 230 us, step 145 us and start-up 31 us a corner, 50 us a sample), so wiring resistance enters sign-off only through the drop check above, and the wiring's resistance in the transient and ac rows is not simulated. At the end of the 5 us start-up, VOUT stood 10.4 mV higher with wiring resistance than without, while still rising, and the rows were not compared. `tests/test_extracted.py` checks the merge with a second simulation: Magic's finger-by-finger netlist and the merged one give the same VOUT and supply current at 10 mA within 0.5 mV and 0.1%, once both are solved to tight tolerances.
 
 ## Faults
 
