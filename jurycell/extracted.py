@@ -9,8 +9,8 @@ from .spice.library import LibraryError, kit_root
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "magic" / "extract.tcl"
-# junction sizes of a finger, averaged when parallel fingers become one line with m
-SUMMED = ("ad", "as", "pd", "ps")
+# junction sizes, averaged over the fingers that become one line with m
+JUNCTIONS = ("ad", "as", "pd", "ps")
 
 
 class NetlistError(ValueError):
@@ -127,7 +127,7 @@ def merge(text, cell, order):
         if first == "X":
             nodes, model, params = _device(words)
             nodes, params = _canonical(nodes, model, params)
-            sizes = tuple((k, v) for k, v in params.items() if k not in SUMMED + ("m", "mult"))
+            sizes = tuple((k, v) for k, v in params.items() if k not in JUNCTIONS + ("m", "mult"))
             key = (nodes, model, sizes)
             groups.setdefault(key, []).append(params)
         elif first == "C":
@@ -147,7 +147,7 @@ def merge(text, cell, order):
         count = sum(int(_number(p.get("m", "1"))) for p in members)
         words = [f"X{k}", *nodes, model]
         words += [f"{key}={value}" for key, value in sizes]
-        for key in SUMMED:
+        for key in JUNCTIONS:
             if all(key in p for p in members):
                 total = sum(_number(p[key]) * _number(p.get("m", "1")) for p in members)
                 words.append(f"{key}={total / count:.6g}")
