@@ -1,15 +1,16 @@
 import argparse
-import os
 import subprocess
 import sys
 import tempfile
 from collections import OrderedDict
 from pathlib import Path
 
+from .spice.library import LibraryError, kit_root
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "magic" / "extract.tcl"
-# junction sizes of a finger, averaged when parallel fingers become one line with m
-SUMMED = ("ad", "as", "pd", "ps")
+# junction sizes, averaged over the fingers that become one line with m
+JUNCTIONS = ("ad", "as", "pd", "ps")
 
 
 class NetlistError(ValueError):
@@ -126,7 +127,7 @@ def merge(text, cell, order):
         if first == "X":
             nodes, model, params = _device(words)
             nodes, params = _canonical(nodes, model, params)
-            sizes = tuple((k, v) for k, v in params.items() if k not in SUMMED + ("m", "mult"))
+            sizes = tuple((k, v) for k, v in params.items() if k not in JUNCTIONS + ("m", "mult"))
             key = (nodes, model, sizes)
             groups.setdefault(key, []).append(params)
         elif first == "C":
@@ -146,7 +147,7 @@ def merge(text, cell, order):
         count = sum(int(_number(p.get("m", "1"))) for p in members)
         words = [f"X{k}", *nodes, model]
         words += [f"{key}={value}" for key, value in sizes]
-        for key in SUMMED:
+        for key in JUNCTIONS:
             if all(key in p for p in members):
                 total = sum(_number(p[key]) * _number(p.get("m", "1")) for p in members)
                 words.append(f"{key}={total / count:.6g}")
@@ -160,8 +161,8 @@ def merge(text, cell, order):
 
 def extract(gds, cell, out_dir, mode="c"):
     """Magic's flat netlist of cell with capacitance, and wiring resistance in mode rc."""
-    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / \
-        "sky130A.magicrc"
+    kit = kit_root()
+    rc = kit / "libs.tech" / "magic" / f"{kit.name}.magicrc"
     target = Path(out_dir) / f"{cell}.magic.spice"
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(SCRIPT),
                           str(Path(gds).resolve()), cell, str(target.resolve()), mode],
@@ -177,19 +178,28 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("schematic", help="netlist that gives the port order")
     parser.add_argument("out")
+    parser.add_argument("--mode", choices=("c", "rc"), default="c",
+                        help="rc adds the wiring resistance")
+    parser.add_argument("--unmerged", action="store_true",
+                        help="keep every finger on a line of its own")
     args = parser.parse_args(argv)
+    if args.mode == "rc" and not args.unmerged:
+        parser.error("a netlist with wiring resistance cannot be merged; add --unmerged")
     try:
         order = ports(Path(args.schematic).read_text(), args.cell)
         with tempfile.TemporaryDirectory() as work:
-            text = extract(args.gds, args.cell, work)
-        merged = merge(text, args.cell, order)
-    except (NetlistError, OSError, subprocess.TimeoutExpired) as error:
+            text = extract(args.gds, args.cell, work, args.mode)
+        if args.unmerged:
+            netlist, how = renamed(text, args.cell, order), "renamed"
+        else:
+            netlist, how = merge(text, args.cell, order), "merged"
+    except (NetlistError, LibraryError, OSError, subprocess.TimeoutExpired) as error:
         print(f"extracted: {error}", file=sys.stderr)
         return 1
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(f"* {args.cell}, extracted by magic/extract.tcl and merged by "
-                   f"python -m jurycell.extracted\n" + merged)
+    out.write_text(f"* {args.cell}, extracted by magic/extract.tcl in mode {args.mode} and "
+                   f"{how} by python -m jurycell.extracted\n" + netlist)
     print(out)
     return 0
 
