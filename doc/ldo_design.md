@@ -70,7 +70,7 @@ Every length lies inside one of the kit's model bins. The bins of both transisto
 
 Extraction costs the undershoot rows 22 and 30 mV, and the margins less than 1 deg. The undershoot rows missed on the schematic already, by 6.0 and 0.7 mV, and stay listed in `signoff/pending` with the extracted figures. The notes below were written from the schematic's runs.
 
-On the schematic the undershoot rows missed by 6.0 and 0.7 mV at ss, 125 C and VIN 1.5 V. At 125 C the detector's exponential is weakest and the pass device starts from weak inversion at 0.1 mA, so VOUT reaches its minimum some 20 ns into the ramp, before the booster's mirror has charged. Changes of the booster's capacitor (4 units), gain (24 fingers) and replica current (6 fingers, sink 12) in the sign-off decks of ss_hot, tt_hot and ff_hot at 1.95 V and ss_cold moved the worst figure by at most 5% either way and made other corners worse, so a larger change of the booster is needed. The two-node model described in [Load-step model](step_model.md), fed with gm_ea, the sink limit and the detector's rest current from the schematic at each corner (`python -m jurycell.sizing.step_model design`), gives 93 to 154 mV where the schematic gives 160 to 206 mV at the same four cases. It is optimistic at every corner, by a factor of about 2 at ss, -40 C, because it has no charging delay of the booster's mirror node, no pole of the PMOS copy and no clamp capacitance on the detector's source. The model therefore sized the booster's topology, and the schematic's step bench sets its figures.
+On the schematic the undershoot rows missed by 6.0 and 0.7 mV at ss, 125 C and VIN 1.5 V. At 125 C the detector's exponential is weakest and the pass device starts from weak inversion at 0.1 mA, so VOUT reaches its minimum some 20 ns into the ramp, before the booster's mirror has charged. Changes of the booster's capacitor (4 units), gain (24 fingers) and replica current (6 fingers, sink 12) in the sign-off decks of ss_hot, tt_hot and ff_hot at 1.95 V and ss_cold moved the worst figure by at most 5% either way and made other corners worse, so a larger change of the booster is needed. The two-node model described in [Load-step model](step_model.md), fed with gm_ea, the sink limit and the detector's rest current from the schematic at each corner, once gave 93 to 154 mV where the schematic gave 160 to 206 mV, because it had no charging delay of the booster's mirror node, no pole of the PMOS copy and no clamp capacitance on the detector's source. With those three, the detector's drain law and the booster's node capacitances read from the kit's models at each corner (`python -m jurycell.sizing.step_model design`), it now lies 3 to 13% below the schematic's step bench for undershoot and overshoot at ss, 125 C and ss, -40 C, VIN 1.5 V and ff, 125 C, VIN 1.95 V, with 0 and 100 pF (the model's section Agreement with the step bench). It is still optimistic at every point, so the schematic's step bench sets the figures.
 
 At ss, -40 C and VIN 1.5 V the Monte Carlo spread of VOUT is 1.79 mV (one sigma) at no load and 1.56 mV at 10 mA on the schematic (`signoff sim signoff/ldo.toml mc --schematic --corner ss_cold --samples 40`), and 2.14 and 1.91 mV on the extracted netlist (the same command without `--schematic`). At ss, 125 C the same runs give 1.86 and 1.53 mV on the schematic and 2.21 and 1.88 mV extracted. Every kit device line of the schematic netlist carries mult beside m, because the kit divides a device's mismatch by the square root of w l mult and would otherwise give a multi-finger device the mismatch of one finger. Without mult the schematic gave 4.55 and 3.91 mV at ss, -40 C, and at tt, 125 C, VIN 1.95 V (the case of finding B3 of the booster's review) 80 samples gave 9.6 mV at no load with one outside the window, against 2.07 mV and none with mult and 2.15 mV on the extracted netlist (`signoff sim signoff/ldo.toml mc --schematic --corner tt_hot --samples 80 --at vdd=1.95`).
 
