@@ -64,11 +64,14 @@ Every length lies inside one of the kit's model bins. The bins of both transisto
 | pm_heavy_cload_max | 45 deg | 88.2 deg | tt, 1.5 V | 88.6 deg | met |
 | undershoot_cload_max | 200 mV | 230.8 mV | ss_hot, 1.5 V | 200.7 mV | missed |
 | settling_no_load | 5 us | 1.08 us | ss_cold, 1.5 V | 1.06 us | |
+| overshoot | 200 mV | 472.8 mV | ff_hot, 1.95 V | 465.5 mV | missed |
+| overshoot_cload_max | 200 mV | 429.0 mV | tt_hot, 1.95 V | 421.4 mV | missed |
+| load_train | 200 mV | 746.2 mV | tt, 1.95 V | 746.4 mV | missed |
 | psrr_1k (stretch) | 40 dB | 49.7 dB | ss_hot, 1.95 V | 49.7 dB | |
 | startup (stretch) | 20 us | 10.3 us | ss_cold | 9.96 us | |
 | area (stretch) | 80,000 um2 | 69,100 um2 | | | |
 
-Extraction costs the undershoot rows 22 and 30 mV, and the margins less than 1 deg. The undershoot rows missed on the schematic already, by 6.0 and 0.7 mV, and stay listed in `signoff/pending` with the extracted figures. The notes below were written from the schematic's runs.
+The overshoot and load-train rows come from the step bench's release and trains, run on this tree by `signoff sim signoff/ldo.toml step` on the extraction and with `--schematic` on the schematic. They miss at every corner, because only the amplifier's microamperes pull the gate up after a release, and in a train from no load the booster pumps VOUT to within a few millivolts of VIN. Extraction costs the undershoot rows 22 and 30 mV, and the margins less than 1 deg. The undershoot rows missed on the schematic already, by 6.0 and 0.7 mV, and stay listed in `signoff/pending` with the extracted figures. The notes below were written from the schematic's runs.
 
 On the schematic the undershoot rows missed by 6.0 and 0.7 mV at ss, 125 C and VIN 1.5 V. At 125 C the detector's exponential is weakest and the pass device starts from weak inversion at 0.1 mA, so VOUT reaches its minimum some 20 ns into the ramp, before the booster's mirror has charged. Changes of the booster's capacitor (4 units), gain (24 fingers) and replica current (6 fingers, sink 12) in the sign-off decks of ss_hot, tt_hot and ff_hot at 1.95 V and ss_cold moved the worst figure by at most 5% either way and made other corners worse, so a larger change of the booster is needed. The two-node model described in [Load-step model](step_model.md), fed with gm_ea, the sink limit and the detector's rest current from the schematic at each corner, once gave 93 to 154 mV where the schematic gave 160 to 206 mV, because it had no charging delay of the booster's mirror node, no pole of the PMOS copy and no clamp capacitance on the detector's source. With those three, the detector's drain law and the booster's node capacitances read from the kit's models at each corner (`python -m jurycell.sizing.step_model design`), it now lies 3 to 13% below the schematic's step bench for undershoot and overshoot at ss, 125 C and ss, -40 C, VIN 1.5 V and ff, 125 C, VIN 1.95 V, with 0 and 100 pF (the model's section Agreement with the step bench). It is still optimistic at every point, so the schematic's step bench sets the figures.
 
