@@ -94,7 +94,7 @@ The regulator's sizes come from a design graph evaluated with the operators at s
 
 The settling and start-up times are measured by `python -m jurycell.measure` from the waveforms that the step and startup benches write, as the benches' post scripts. A waveform still outside its band at the end of the run reports ten times the run's length, so it cannot pass a limit. `signoff run signoff/ldo.toml` judges the rows on the extracted netlist and ends SIGNOFF OPEN, because the undershoot rows miss by 28.1 and 30.8 mV at ss, 125 C, VIN 1.5 V, the overshoot rows (472.8 and 429.0 mV) and the load-train row (746.2 mV) miss at every corner, and the pass_half_width fault is not caught. The worst figure of every row is in [Regulator design](doc/ldo_design.md).
 
-The amplifier's own benches (gain against output level, the no-load rule, offset, gm_ea, supply and adaptive-bias currents, the adaptive bias's response and the sink current against the booster's standing current) run outside sign-off with `python -m jurycell.amplifier_benches`, which writes [Error amplifier benches](doc/amplifier_benches.md). The two-node load-step model that sized the booster is described in [Load-step model](doc/step_model.md).
+The amplifier's own benches (gain against output level, the no-load rule, offset, gm_ea, supply and adaptive-bias currents, the adaptive bias's response and the sink current against the booster's standing current) run outside sign-off with `python -m jurycell.amplifier_benches`, which writes [Error amplifier benches](doc/amplifier_benches.md). The two-node load-step model that sized the booster is described in [Load-step model](doc/step_model.md). The study that chose the next design's transient paths keeps its trial netlists, configurations and figures in `tests/cases/study`, and its record is in the design description's section Load-step study.
 
 ## Layout checks
 
