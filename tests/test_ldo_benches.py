@@ -29,7 +29,7 @@ LEVEL_HIGH = 1.4
 # sixth of the gap between 30 and 60 deg, and a swapped sense moves a margin by 180 deg.
 MARGIN_TOLERANCE = 5.0
 # mV, for the same circuit and time steps, so that only the printed digits differ
-UNDERSHOOT_TOLERANCE = 0.5
+EXCURSION_TOLERANCE = 0.5
 IQ_TOLERANCE = 0.02
 # dB; the estimate with the loop opened is exact by superposition
 PSRR_TOLERANCE = 3.0
@@ -367,8 +367,8 @@ def margins_agree(bench, second):
     return abs(bench - second) <= MARGIN_TOLERANCE
 
 
-def undershoots_agree(bench, second):
-    return abs(bench - second) <= UNDERSHOOT_TOLERANCE
+def excursions_agree(bench, second):
+    return abs(bench - second) <= EXCURSION_TOLERANCE
 
 
 def within_bound(undershoot_mv, bound_mv):
@@ -557,9 +557,9 @@ def test_load_charge_of_the_ramp():
 
 
 def test_undershoot_just_past_each_limit_fails():
-    assert undershoots_agree(167.5, 167.5 + 0.99 * UNDERSHOOT_TOLERANCE)
-    assert not undershoots_agree(167.5, 167.5 + 1.01 * UNDERSHOOT_TOLERANCE)
-    assert not undershoots_agree(2 * 167.5, 167.5)
+    assert excursions_agree(167.5, 167.5 + 0.99 * EXCURSION_TOLERANCE)
+    assert not excursions_agree(167.5, 167.5 + 1.01 * EXCURSION_TOLERANCE)
+    assert not excursions_agree(2 * 167.5, 167.5)
     assert within_bound(300.0, 300.0)
     assert not within_bound(300.3, 300.0)
     assert not within_bound(0.0, 300.0)
@@ -665,7 +665,7 @@ def test_undershoot_matches_the_waveform_and_the_capacitor_bound(runs):
     print(f"undershoot_mv at {FAST_HOT}: bench {bench:.3f} mV, waveform {1e3 * second:.3f} mV, "
           f"difference {bench - 1e3 * second:+.4f} mV; low at {1e9 * (low - STEP_START):.1f} ns "
           f"after the step, bound {1e3 * bound:.0f} mV for {1e12 * capacitance:.1f} pF")
-    assert undershoots_agree(bench, 1e3 * second), (bench, 1e3 * second)
+    assert excursions_agree(bench, 1e3 * second), (bench, 1e3 * second)
     assert within_bound(bench, 1e3 * bound), (bench, 1e3 * bound)
 
 
@@ -746,7 +746,7 @@ def test_overshoot_matches_the_waveform_and_the_release_bound(runs):
     print(f"overshoot_mv at {FAST_HOT}: bench {bench:.3f} mV, waveform {1e3 * second:.3f} mV, "
           f"difference {bench - 1e3 * second:+.4f} mV; peak at "
           f"{1e9 * (peak - RELEASE_START):.1f} ns after the release, bound {1e3 * bound:.0f} mV")
-    assert undershoots_agree(bench, 1e3 * second), (bench, 1e3 * second)
+    assert excursions_agree(bench, 1e3 * second), (bench, 1e3 * second)
     assert within_bound(bench, 1e3 * bound), (bench, 1e3 * bound)
 
 
@@ -763,7 +763,7 @@ def test_train_matches_the_waveform_and_the_worst_of_the_eight(runs):
     print(f"train at {FAST_HOT}: bench {cases[TRAIN_CASE]:.3f} mV for low {TRAIN_CASE[0]} A, "
           f"period {TRAIN_CASE[1]} s, {TRAIN_CASE[2]}; waveform {1e3 * second:.3f} mV; "
           f"train_mv {bench:.3f} mV, largest of the eight {max(cases.values()):.3f} mV")
-    assert undershoots_agree(cases[TRAIN_CASE], 1e3 * second), (cases[TRAIN_CASE], second)
+    assert excursions_agree(cases[TRAIN_CASE], 1e3 * second), (cases[TRAIN_CASE], second)
     assert bench == pytest.approx(max(cases.values()), abs=1e-3)
 
 
