@@ -161,8 +161,7 @@ def merge(text, cell, order):
 
 def extract(gds, cell, out_dir, mode="c"):
     """Magic's flat netlist of cell with capacitance, and wiring resistance in mode rc."""
-    kit = kit_root()
-    rc = kit / "libs.tech" / "magic" / f"{kit.name}.magicrc"
+    rc = kit_root() / "libs.tech" / "magic" / "sky130A.magicrc"
     target = Path(out_dir) / f"{cell}.magic.spice"
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(SCRIPT),
                           str(Path(gds).resolve()), cell, str(target.resolve()), mode],
