@@ -144,7 +144,7 @@ Findings on the plan
        loop bench, lets the operator re-checks of a plan share one .op deck,
        and times a whole CI run under taskset -c 0,1 against 50 min once the
        LDO sign-off lands.
-     - A whole CI run on a clean clone of commit 2b7aa89 took 909 s under
+     - A whole CI run on a clean clone of commit 1238812 took 1666 s under
        taskset -c 0,1 on 2026-12-25, with the regulator judged on its
        extracted netlist at every corner and its five faults run (design
        description, section Sign-off time).
@@ -280,10 +280,11 @@ the amplifier and booster around the kit's pass device.
      - Recount with six load points, shared decks and the long settling run.
      - The loop points of a corner share one deck and the step transients
        another. The extracted netlist merges parallel fingers, which cut a
-       5 us start-up from 13.2 s to 6.6 s on one core (layout description,
-       section Extraction for simulation). The whole CI run took 909 s
-       under taskset -c 0,1 on 2026-12-25, 359 s of it in the regulator's
-       spec stage and 97 s in its faults (design description, section
+       5 us start-up from 11.7 to 13.9 s to 5.6 to 6.0 s on one core
+       (layout description, section Extraction for simulation). The whole
+       CI run took 1666 s under taskset -c 0,1 on 2026-12-25, 1035 s of it
+       in the regulator's spec stage, which now holds the release and eight
+       trains, and 100 s in its faults (design description, section
        Sign-off time).
    * - DR14
      - SENSE rising 1.2 V at power-up turns the detector off, and the matched

@@ -81,7 +81,7 @@ The lever chosen for the no-load margin is the load-adaptive bias together with 
 
 ## Sign-off time
 
-On 2026-12-25, a whole `.ci/run` on a clean clone of commit 2b7aa89, with an empty HOME and under `taskset -c 0,1`, took 909 s on two cores of this machine, against the 50 min of the plan's CI budget. The tests took 357 s of it, the regulator's spec stage on the extracted netlist 359 s and its five faults 97 s. Commit 2ac5cfb, with all of C_OUT beside the pass device, took 925 s in the same way.
+On 2026-12-25, a whole `.ci/run` on a clean clone of commit 1238812, with an empty HOME and under `taskset -c 0,1`, took 1666 s on two cores of this machine, against the 50 min of the plan's CI budget. The tests took 446 s of it, the regulator's spec stage on the extracted netlist 1035 s and its five faults 100 s. The step bench's release and eight trains more than doubled the spec stage, which took 359 s on commit 2b7aa89 in the same way (909 s for the whole run).
 
 ## Faults
 
