@@ -26,6 +26,8 @@ set num_threads=1
 tran 10n 50u uic
 meas tran no_load find v(vout) at=29.9u
 meas tran full_load find v(vout) at=49.9u
+meas tran supply avg i(vin) from=28u to=29.9u
+let iq_ua = -1e6 * supply
 let vout_ok = 0
 if no_load >= 1.164 & no_load <= 1.236 & full_load >= 1.164 & full_load <= 1.236
   let vout_ok = 1
@@ -33,5 +35,6 @@ end
 echo vout_no_load = $&no_load
 echo vout_full_load = $&full_load
 echo vout_ok = $&vout_ok
+echo iq_ua = $&iq_ua
 .endc
 "}
