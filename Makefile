@@ -18,11 +18,15 @@ layout:
 	$(PYTHON) -m jurycell.layout --out build/gds
 	$(PYTHON) -m jurycell.layout.ldo --out build/gds
 
-# the regulator's netlist for simulation: C extraction with parallel fingers on one line
-extracted: build/merged/ldo.spice
+# the regulator's netlists for simulation: C extraction with parallel fingers on one line,
+# and the RC extraction reduced to the resistors that matter, which sign-off simulates
+extracted: build/merged/ldo.spice build/reduced/ldo.spice
 
 build/merged/ldo.spice: layout build/netlist/ldo.spice
 	$(PYTHON) -m jurycell.extracted build/gds/ldo.gds ldo build/netlist/ldo.spice $@
+
+build/reduced/ldo.spice: build/unmerged/ldo.rc.spice
+	$(PYTHON) -m jurycell.reduction $< ldo $@
 
 # Magic's netlists finger by finger, without and with wiring resistance, for the start-up
 # deck tests/cases/extraction_speed/startup.cir

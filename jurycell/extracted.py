@@ -95,14 +95,38 @@ def renamed(text, cell, order):
     return text.replace(f".subckt {cell}_flat {' '.join(found)}", f".subckt {cell} {' '.join(order)}")
 
 
+def merged_devices(devices):
+    """Instance lines with the devices of the same nodes, model and sizes on one line each.
+
+    The junction areas and perimeters are averaged per finger. The kit's models scale
+    their mismatch by mult, so mult is set to m as well, and the merged instance keeps
+    the averaging of its fingers' mismatch.
+    """
+    groups = OrderedDict()
+    for nodes, model, params in devices:
+        nodes, params = _canonical(nodes, model, params)
+        sizes = tuple((k, v) for k, v in params.items() if k not in JUNCTIONS + ("m", "mult"))
+        groups.setdefault((nodes, model, sizes), []).append(params)
+    out = []
+    for k, ((nodes, model, sizes), members) in enumerate(groups.items()):
+        count = sum(int(_number(p.get("m", "1"))) for p in members)
+        words = [f"X{k}", *nodes, model]
+        words += [f"{key}={value}" for key, value in sizes]
+        for key in JUNCTIONS:
+            if all(key in p for p in members):
+                total = sum(_number(p[key]) * _number(p.get("m", "1")) for p in members)
+                words.append(f"{key}={total / count:.6g}")
+        words += [f"mult={count}", f"m={count}"]
+        out.append(" ".join(words))
+    return out
+
+
 def merge(text, cell, order):
     """The flat subcircuit of a Magic netlist with parallel devices on one line each.
 
-    Devices with the same nodes, model and sizes become one instance with m,
-    their junction areas and perimeters averaged per finger. The kit's models
-    scale their mismatch by mult, so mult is set to m as well, and the merged
-    instance keeps the averaging of its fingers' mismatch. The subcircuit is
-    renamed to cell with the ports in the given order.
+    Devices with the same nodes, model and sizes become one instance with m, as
+    merged_devices gives it. The subcircuit is renamed to cell with the ports in
+    the given order.
     """
     lines = logical_lines(text)
     heads = [k for k, line in enumerate(lines) if line.split()[0].lower() == ".subckt"]
@@ -117,7 +141,7 @@ def merge(text, cell, order):
     if not any(line.lower() == ".ends" for line in lines):
         raise NetlistError("the subcircuit has no .ends")
 
-    groups = OrderedDict()
+    devices = []
     capacitors = []
     for line in lines[heads[0] + 1:]:
         words = line.split()
@@ -125,11 +149,7 @@ def merge(text, cell, order):
         if words[0].lower() == ".ends":
             break
         if first == "X":
-            nodes, model, params = _device(words)
-            nodes, params = _canonical(nodes, model, params)
-            sizes = tuple((k, v) for k, v in params.items() if k not in JUNCTIONS + ("m", "mult"))
-            key = (nodes, model, sizes)
-            groups.setdefault(key, []).append(params)
+            devices.append(_device(words))
         elif first == "C":
             if len(words) != 4:
                 raise NetlistError(f"capacitor line not of four words: {line}")
@@ -139,20 +159,11 @@ def merge(text, cell, order):
             raise NetlistError(f"a resistor of wiring in a netlist extracted without them: {line}")
         else:
             raise NetlistError(f"unexpected line in the subcircuit: {line}")
-    if not groups:
+    if not devices:
         raise NetlistError("the subcircuit holds no device")
 
     out = [f".subckt {cell} {' '.join(order)}"]
-    for k, ((nodes, model, sizes), members) in enumerate(groups.items()):
-        count = sum(int(_number(p.get("m", "1"))) for p in members)
-        words = [f"X{k}", *nodes, model]
-        words += [f"{key}={value}" for key, value in sizes]
-        for key in JUNCTIONS:
-            if all(key in p for p in members):
-                total = sum(_number(p[key]) * _number(p.get("m", "1")) for p in members)
-                words.append(f"{key}={total / count:.6g}")
-        words += [f"mult={count}", f"m={count}"]
-        out.append(" ".join(words))
+    out += merged_devices(devices)
     for k, (a, b, value) in enumerate(capacitors):
         out.append(f"C{k} {a} {b} {value}")
     out.append(".ends")

@@ -25,7 +25,7 @@ Iload VOUT 0 {load}
 Dguard 0 VOUT guard
 .model guard D(IS=1e-18 CJO=0 N=1)
 .nodeset v(VOUT)=1.2
-.options klu
+.options klu {options}
 .control
 op
 print all
@@ -84,7 +84,7 @@ def measure(gds, corner="tt", temp=27, vin=1.5, load="10m", work=None):
         (folder / ".spiceinit").write_text(SPICEINIT)
         deck = folder / "drop.cir"
         deck.write_text(DECK.format(lib=lib, corner=corner, temp=temp, netlist=netlist, vin=vin,
-                                    load=load))
+                                    load=load, options=""))
         run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
                              text=True, timeout=1800)
         if run.returncode != 0 or "error" in run.stdout.lower():

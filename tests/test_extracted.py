@@ -172,22 +172,3 @@ def test_merged_netlist_simulates_as_magic_wrote_it(tmp_path):
     assert values["merged"]["i(vin)"] == pytest.approx(values["raw"]["i(vin)"], rel=1e-3)
     assert 1.15 < values["merged"]["v(vout)"] < 1.25
     assert values["merged"]["i(vin)"] < -9.9e-3
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss: the RC extraction keeps every finger on nodes "
-                   "of its own, so the regulator's benches run on the merged C extraction")
-@pytest.mark.skipif(not shutil.which("magic"), reason="needs magic")
-def test_rc_extraction_merges_to_few_instances(tmp_path):
-    """With wiring resistance, parallel fingers would have to share their nodes to be merged."""
-    from jurycell.layout import ldo
-    from jurycell.ldo import topology
-    gds = tmp_path / "ldo.gds"
-    ldo.build(topology.load()).write(str(gds))
-    raw = extracted.extract(gds, "ldo", tmp_path, mode="rc")
-    groups = set()
-    for line in extracted.logical_lines(raw):
-        if line[0] in "Xx":
-            nodes, model, params = extracted._device(line.split())
-            groups.add((extracted._canonical(nodes, model, params)[0], model,
-                        params.get("w"), params.get("l")))
-    assert len(groups) <= 100, f"{len(groups)} instances after merging"

@@ -9,7 +9,7 @@ jurycell-ldo is a library of SKY130 analog layout primitives drawn with klayout.
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the build machine. It runs the kit's DRC (KLayout deck and Magic), LVS by netgen on Magic's extraction, RC extraction and the project's testbenches on the extracted netlists at every corner of the specification. `make signoff` runs it on each configuration in `signoff/`: `primitives.toml` for the 18 primitive cells and `ldo.toml` for the regulator. The regulator's benches run on `build/merged/ldo.spice`, the project's C extraction with parallel fingers merged (`make extracted`), and `make checks` runs the ring-and-dummy check on every transistor cell and on `ldo`, and the check of the VIN and VOUT drop at 10 mA on an extraction with wiring resistance (`python -m jurycell.wiring`). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in `signoff/pending`, and is not signed off.
+The project needs the sign-off command `signoff`, which is installed on the build machine. It runs the kit's DRC (KLayout deck and Magic), LVS by netgen on Magic's extraction, RC extraction and the project's testbenches on the extracted netlists at every corner of the specification. `make signoff` runs it on each configuration in `signoff/`: `primitives.toml` for the 18 primitive cells and `ldo.toml` for the regulator. The regulator's benches run on `build/reduced/ldo.spice`, the project's RC extraction reduced to the wiring resistance that moves a node by more than 1 mV, with parallel fingers merged (`make extracted`, see [Regulator layout](doc/ldo_layout.md)), and `make checks` runs the ring-and-dummy check on every transistor cell and on `ldo`, and the check of the VIN and VOUT drop at 10 mA on an extraction with wiring resistance (`python -m jurycell.wiring`). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in `signoff/pending`, and is not signed off.
 
 The limits are copied unchanged from the project's locked specification into `signoff/*.limits.toml` and must not be edited.
 

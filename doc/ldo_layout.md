@@ -37,7 +37,7 @@ Each row holds devices of one model, finger and source inside its own ring, with
 | 16 | mirror_diode (2), mirror_output (2) | nfet_01v8, 2.755 / 4.5 | VSS |
 | 17 | string | res_xhigh_po, 0.35 / 10.88 | VSS |
 
-The booster's rows stand at the bottom, next to its capacitor and to each other, to keep the wiring of sb, dd, bx and nb short. With that order the extracted step bench gives 228.1 mV at ss, 125 C, VIN 1.5 V (`signoff sim signoff/ldo.toml step --corner ss_hot --at vdd=1.5`), against 229.7 mV in the sign-off run of commit a1885d3, whose rows stood in another order. The capacitor lines of `build/merged/ldo.spice` on this tree still add up to 96, 71 and 104 fF on sb, bx and nb.
+The booster's rows stand at the bottom, next to its capacitor and to each other, to keep the wiring of sb, dd, bx and nb short. With that order the step bench gave 228.1 mV at ss, 125 C, VIN 1.5 V on the merged C netlist (`signoff sim signoff/ldo.toml step --corner ss_hot --at vdd=1.5`, while the configuration named that netlist), against 229.7 mV in the sign-off run of commit a1885d3, whose rows stood in another order. The capacitor lines of `build/merged/ldo.spice` on this tree still add up to 96, 71 and 104 fF on sb, bx and nb.
 
 ## Passives and pass device
 
@@ -77,9 +77,24 @@ These figures come from that command on this tree. A hand calculation in `tests/
 
 ## Extraction for simulation
 
-The regulator is judged on `build/merged/ldo.spice`, which `python -m jurycell.extracted` (called by `make extracted`) writes from Magic's flat extraction of the layout with device and wiring capacitance (`magic/extract.tcl`, mode c). Fingers with the same nodes, model and size become one instance with m, with their junction areas and perimeters averaged per finger, and drain and source are put in name order first, since Magic may name either end of a finger its drain. The sign-off command checks that this netlist matches the schematic and holds at least half of its own extraction's capacitance, and runs every bench on it.
+The regulator is judged on `build/reduced/ldo.spice`, an RC netlist that `python -m jurycell.reduction` (called by `make extracted`) reduces from Magic's flat extraction with wiring resistance, `build/unmerged/ldo.rc.spice` (`magic/extract.tcl` in mode rc, at the full detail of the sign-off command's resistance extraction). The sign-off command checks that the reduced netlist matches the schematic and holds at least half of its own extraction's capacitance, and runs every bench on it.
 
-Magic's extraction gives each of the 721 fingers its own instance, and with wiring resistance at the sign-off command's detail it adds some 70,400 resistors and keeps every finger on nodes of its own, so that no merge is possible (a strict expected failure in `tests/test_extracted.py`, listed in `signoff/pending`).
+Magic's RC extraction gives each of the 721 fingers its own instance on nodes of its own, with 70,392 resistors on 21 nets, and a step on it takes some 100 times as long as on a merged netlist. The reduction keeps the resistance that moves a node by more than a set bound and merges the rest.
+
+1. Two cases give every node of a resistive net a voltage. The first is the operating point of the full netlist at tt, 27 C, VIN 1.5 V with 10 mA drawn at the VOUT pin, solved with the drop check's deck. In the second every net slews at 70 mV/ns, the gate's rate on a load step in the plan's section Load step, and each node draws its capacitance times that slew through the wiring from the net's pins, drains and sources. The capacitance counts the node's wiring, 8.4 fF/um2 of gate area and 2 fF/um2 of MiM plate.
+2. The nodes of each net are sorted by their voltage in one case, cut where a cluster would span more than the bound, and each cluster is then cut the same way in the other case. A cluster becomes one node, named after its port, its net or its first node, and carries the summed capacitance of its members.
+3. Between two clusters one resistor remains. Its conductance is fitted by least squares to the currents that flow between the clusters in the two cases, at the clusters' middle voltages (a port's own voltage where the cluster holds a port). With the resistors between clusters merely put in parallel, the drop inside each cluster was lost, and the VIN bus kept 2.97 of its 4.79 mV.
+4. Fingers whose terminals then coincide become one instance with m, averaged as the C netlist's merge does.
+
+The bound is 1 mV. A node of the reduced netlist stands at the middle of its cluster, at most half the bound from its own voltage, so 1 mV is the largest bound that holds the 0.5 mV of the comparison below without relying on cancellation. At 10 mA the VIN and VOUT buses span 4.79 and 4.65 mV from pin to the farthest pass finger, which the bound keeps as 7 and 12 nodes. The pass device's gate net carries no direct current, and in the slew case it spans 19.3 mV, with an Elmore delay of 65 to 68 ps from its drivers to the 410 pass gates. The bound keeps its delays in steps of 14 ps, against the 10 ns in which the plan asks each path of the load step to reach full current, in 10 nodes.
+
+| netlist | instances | resistors | capacitance |
+| --- | --- | --- | --- |
+| Magic's RC extraction, `build/unmerged/ldo.rc.spice` | 721 | 70,392 | 4.37 pF |
+| reduced, `build/reduced/ldo.spice` | 97 | 66 | 4.37 pF |
+| Magic's C extraction merged, `build/merged/ldo.spice` | 57 | 0 | 2.91 pF |
+
+`tests/test_reduction.py` checks the reduction with a second simulation on a fresh layout. At 10 mA, tt, 27 C and VIN 1.5 V, from the operating point that the drop check's nodeset puts near 1.2 V, the full and the reduced netlist give the same VOUT and VIN drop within 0.5 mV and the same supply current within 0.2%. On 2026-12-25, `jurycell.reduction.printed_operating_point` on `build/unmerged/ldo.rc.spice` and `build/reduced/ldo.spice` of the layout of commit 09335f8 gave VOUT of 1.199582 and 1.199572 V, VIN drops of 4.788 and 4.497 mV and supply currents of 10.0500 and 10.0501 mA, in 27.7 and 4.4 s. The same test runs the deck `tests/cases/rc_reduction/step.cir`, a 0.1 to 10 mA step at ss, 125 C and VIN 1.5 V after a 12 us power-up, on the reduced netlist and requires its undershoot within 5% of the full netlist's. The full netlist's run, outside CI on one core with KLU, gave 219.146 mV in 18 min 46 s, and the reduced one 218.517 mV in 11.2 s (the folder's README gives the commands and the runs at other bounds). The merged C netlist gives 228.122 mV on the same deck, and its rows are given beside the reduced netlist's in the design description.
 
 The deck `tests/cases/extraction_speed/startup.cir` powers the regulator up from zero for 5 us at tt, 27 C and VIN 1.5 V, with SENSE on VOUT and no load, on the netlist that `LDO_NETLIST` names. It runs in batch from a folder that holds the project's .spiceinit, which sets the kit's HSPICE mode and one thread. `make unmerged` writes Magic's finger-by-finger netlists in both modes into `build/unmerged/`. In the run of 2026-12-25, on the layout of commit 84a072b with ngspice-45, each netlist was started as `time LDO_NETLIST=NETLIST taskset -c 0 ngspice -b tests/cases/extraction_speed/startup.cir` on one core, while other jobs used the rest of the machine. For KLU, `.options klu` was added after the `.temp` card. The times include model loading.
 
@@ -90,9 +105,7 @@ The deck `tests/cases/extraction_speed/startup.cir` powers the regulator up from
 | `build/unmerged/ldo.rc.spice` | Sparse | 2 | 488.9 and 497.7 s | 1.16322 V |
 | `build/unmerged/ldo.rc.spice` | KLU | 2 | 97.0 and 103.6 s | 1.16322 V |
 
-`tests/test_startup_deck.py` runs the deck on a fresh merged extraction and requires it to end with VOUT between 1.0 and 1.3 V.
-
-The benches run some 9,500 us of transient over all corners and Monte Carlo samples (dc 230 us, step 145 us and start-up 31 us a corner, 50 us a sample), so wiring resistance enters sign-off only through the drop check above, and the wiring's resistance in the transient and ac rows is not simulated. At the end of the 5 us start-up, VOUT stood 10.4 mV higher with wiring resistance than without, while still rising, and the rows were not compared. `tests/test_extracted.py` checks the merge with a second simulation: Magic's finger-by-finger netlist and the merged one give the same VOUT and supply current at 10 mA within 0.5 mV and 0.1%, once both are solved to tight tolerances.
+`tests/test_startup_deck.py` runs the deck on a fresh merged extraction and requires it to end with VOUT between 1.0 and 1.3 V. `tests/test_extracted.py` checks the C netlist's merge with a second simulation: Magic's finger-by-finger C netlist and the merged one give the same VOUT and supply current at 10 mA within 0.5 mV and 0.1%, once both are solved to tight tolerances.
 
 ## Faults
 
