@@ -29,8 +29,9 @@ MIM_CAPACITANCE = 2.0e-15
 # at the string, kept ngspice's operating point searching for over 20 minutes on the full
 # netlist, so every node gets this resistance to ground in the reduction's deck.
 SHUNT = 1e12
-# VOUT at 10 mA must lie here, or the operating point is off the rails
-VOUT_WINDOW = (1.15, 1.25)
+# VOUT at 10 mA must lie here, or the operating point is the string's second solution; the
+# window is wide, because a planted fault such as mirror_missized moves VOUT by 60 mV
+VOUT_WINDOW = (1.0, 1.4)
 # the deck's nodes on the ports of xdut, whose port nodes ngspice does not print
 PORT_NODES = {"VIN": "vin", "VOUT": "vout", "SENSE": "vout", "VREF": "vref", "VSS": "0"}
 

@@ -176,7 +176,8 @@ def test_printed_operating_point_is_read():
 
 @pytest.mark.parametrize("text, message", [
     (PRINTED.replace("vout = 1.199576e+00", "vout = 3.0e-01"), "off the rails"),
-    (PRINTED.replace("vout = 1.199576e+00", "vout = 1.26"), "off the rails"),
+    (PRINTED.replace("vout = 1.199576e+00", "vout = 1.41"), "off the rails"),
+    (PRINTED.replace("vout = 1.199576e+00", "vout = 0.99"), "off the rails"),
     (PRINTED.replace("vout = 1.199576e+00\n", ""), "no VOUT"),
     (PRINTED.replace("6.000000e-01", "six"), "unreadable voltage"),
 ])

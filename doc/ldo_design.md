@@ -46,30 +46,34 @@ Every length lies inside one of the kit's model bins. The bins of both transisto
 
 ## Results after extraction
 
-`signoff run signoff/ldo.toml` judges every row on the merged C extraction of the layout ([Regulator layout](ldo_layout.md)) at the seven corners of the specification, with VIN 1.5 and 1.95 V where the row asks for both. The figures below come from that run on this tree, next to the schematic's from the run before the layout. Targets are the plan's: 55 deg of margin, 150 mV of undershoot and VOUT within 2%.
+`signoff run signoff/ldo.toml` judges every row on the reduced RC netlist of the layout, `build/reduced/ldo.spice` ([Regulator layout](ldo_layout.md), section Extraction for simulation), at the seven corners of the specification, with VIN 1.5 and 1.95 V where the row asks for both. The RC column comes from that command's run of 2026-12-25 on commit c6b5983. The C column is the run before, on the merged C extraction (`build/merged/ldo.spice`), and the schematic column the run before the layout. Targets are the plan's: 55 deg of margin, 150 mV of undershoot and VOUT within 2%.
 
-| row | limit | extracted, worst | where | schematic, worst | target |
-| --- | --- | --- | --- | --- | --- |
-| vout_min | 1.164 V | 1.1991 V | ss_cold, 1.5 V | 1.1991 V | met |
-| vout_max | 1.236 V | 1.2037 V | ff_hot, 1.95 V | 1.2037 V | met |
-| iq | 60 uA | 25.6 uA | ff_hot, 1.95 V | 25.6 uA | |
-| pm_light | 45 deg | 81.4 deg | ff_hot, 1.5 V | 81.9 deg | met |
-| pm_heavy | 45 deg | 88.4 deg | ss_cold, 1.5 V | 88.8 deg | met |
-| gain_heavy | 40 dB | 75.9 dB | ff_hot | 75.9 dB | |
-| undershoot | 200 mV | 228.1 mV | ss_hot, 1.5 V | 206.0 mV | missed |
-| mc_yield | 0.95 | 1.0 | ss_cold and ss_hot | 1.0 | |
-| pm_no_load | 45 deg | 72.5 deg | ff_cold, 1.95 V | 73.1 deg | met |
-| pm_no_load_cload_max | 45 deg | 56.3 deg | ff_cold, 1.95 V | 56.7 deg | met |
-| pm_light_cload_max | 45 deg | 71.7 deg | ff_hot, 1.5 V | 72.2 deg | met |
-| pm_heavy_cload_max | 45 deg | 88.2 deg | tt, 1.5 V | 88.6 deg | met |
-| undershoot_cload_max | 200 mV | 230.8 mV | ss_hot, 1.5 V | 200.7 mV | missed |
-| settling_no_load | 5 us | 1.08 us | ss_cold, 1.5 V | 1.06 us | |
-| overshoot | 200 mV | 472.8 mV | ff_hot, 1.95 V | 465.5 mV | missed |
-| overshoot_cload_max | 200 mV | 429.0 mV | tt_hot, 1.95 V | 421.4 mV | missed |
-| load_train | 200 mV | 746.2 mV | tt, 1.95 V | 746.4 mV | missed |
-| psrr_1k (stretch) | 40 dB | 49.7 dB | ss_hot, 1.95 V | 49.7 dB | |
-| startup (stretch) | 20 us | 10.3 us | ss_cold | 9.96 us | |
-| area (stretch) | 80,000 um2 | 69,100 um2 | | | |
+| row | limit | RC, worst | where | C, worst | schematic, worst | target |
+| --- | --- | --- | --- | --- | --- | --- |
+| vout_min | 1.164 V | 1.1991 V | ss_cold, 1.5 V | 1.1991 V | 1.1991 V | met |
+| vout_max | 1.236 V | 1.2037 V | ff_hot, 1.95 V | 1.2037 V | 1.2037 V | met |
+| iq | 60 uA | 25.6 uA | ff_hot, 1.95 V | 25.6 uA | 25.6 uA | |
+| pm_light | 45 deg | 81.4 deg | ff_hot, 1.5 V | 81.4 deg | 81.9 deg | met |
+| pm_heavy | 45 deg | 88.6 deg | ss_cold, 1.5 V | 88.4 deg | 88.8 deg | met |
+| gain_heavy | 40 dB | 75.6 dB | ff_hot | 75.9 dB | 75.9 dB | |
+| undershoot | 200 mV | 218.5 mV | ss_hot, 1.5 V | 228.1 mV | 206.0 mV | missed |
+| mc_yield | 0.95 | 1.0 | ss_cold and ss_hot | 1.0 | 1.0 | |
+| pm_no_load | 45 deg | 72.3 deg | ff_cold, 1.95 V | 72.5 deg | 73.1 deg | met |
+| pm_no_load_cload_max | 45 deg | 56.0 deg | ff_cold, 1.95 V | 56.3 deg | 56.7 deg | met |
+| pm_light_cload_max | 45 deg | 71.6 deg | ff_hot, 1.95 V | 71.7 deg | 72.2 deg | met |
+| pm_heavy_cload_max | 45 deg | 88.3 deg | tt, 1.5 V | 88.2 deg | 88.6 deg | met |
+| undershoot_cload_max | 200 mV | 217.4 mV | ss_hot, 1.5 V | 230.8 mV | 200.7 mV | missed |
+| settling_no_load | 5 us | 1.07 us | ss_cold, 1.5 V | 1.08 us | 1.06 us | |
+| overshoot | 200 mV | 478.7 mV | ff_hot, 1.95 V | 472.8 mV | 465.5 mV | missed |
+| overshoot_cload_max | 200 mV | 434.6 mV | tt_hot, 1.95 V | 429.0 mV | 421.4 mV | missed |
+| load_train | 200 mV | 746.4 mV | ss_cold, 1.95 V | 746.2 mV | 746.4 mV | missed |
+| iq_mc | 60 uA | 26.5 uA | ff_hot, 1.95 V, sample 22 | | | |
+| iq_mc_cold | 60 uA | 23.9 uA | ss_cold, sample 22 | | | |
+| psrr_1k (stretch) | 40 dB | 49.6 dB | ss_hot, 1.95 V | 49.7 dB | 49.7 dB | |
+| startup (stretch) | 20 us | 9.95 us | ss_cold | 10.3 us | 9.96 us | |
+| area (stretch) | 80,000 um2 | 69,100 um2 | | 69,100 um2 | | |
+
+The reduced RC netlist moves every row by less than 1% against the C netlist but the undershoot rows, which fall by 9.6 and 13.4 mV, and the overshoot rows, which rise by 5.9 and 5.6 mV. On the step deck of the layout description the full RC extraction gives the same undershoot as the reduced one within 0.3%, and the C netlist 4.1% more. Which part of the difference between Magic's two extractions sets that was not studied. In the loop bench at ff_cold and ff_hot with VIN 1.5 V the operating point of the reduced netlist was found only by ngspice's transient fallback (a note of the sign-off command). At ff_hot its six margins lie within 0.3 deg of the C netlist's (`signoff sim` of the loop bench at ff_hot on both netlists, 2026-12-25).
 
 The overshoot and load-train rows come from the step bench's release and trains, run on this tree by `signoff sim signoff/ldo.toml step` on the extraction and with `--schematic` on the schematic. They miss at every corner, because only the amplifier's microamperes pull the gate up after a release, and in a train from no load the booster pumps VOUT to within a few millivolts of VIN. Extraction costs the undershoot rows 22 and 30 mV, and the margins less than 1 deg. The undershoot rows missed on the schematic already, by 6.0 and 0.7 mV, and stay listed in `signoff/pending` with the extracted figures. The notes below were written from the schematic's runs.
 
