@@ -272,7 +272,8 @@ def build(table):
     # blocks of the right column: pass device, C_OUT, CC
     passing, collectors = pass_block(layout, table)
     compensation, _, _ = capacitor_block(layout, table, "compensation", "array",
-                                         CAPACITOR_ARRAYS["compensation"][0], "GATE", "VOUT")
+                                         CAPACITOR_ARRAYS["compensation"][0],
+                                         *topology.REGULATOR_CAPACITORS["compensation"])
 
     exits = []
     y = 0

@@ -43,7 +43,7 @@ AMPLIFIER_PORTS = ["VIN", "GATE", "SENSE", "VREF", "VSS"]
 
 REGULATOR_FETS = {"pass": ("VOUT", "GATE", "VIN", "VIN")}
 REGULATOR_RESISTORS = {"string": ("VOUT", "VSS", "VSS")}
-REGULATOR_CAPACITORS = {"compensation": ("GATE", "VOUT"), "output": ("VOUT", "VSS")}
+REGULATOR_CAPACITORS = {"compensation": ("GATE", "SENSE"), "output": ("VOUT", "VSS")}
 REGULATOR_PORTS = ["VIN", "VOUT", "SENSE", "VREF", "VSS"]
 
 
