@@ -1,5 +1,4 @@
 import os
-import re
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -10,13 +9,13 @@ import pytest
 
 from jurycell import measure
 from jurycell.benches.deck import BenchError
-from jurycell.benches.probe import (capacitors_on, capacitors_to_sense, gate_probe_body,
-                                    split_gate)
-from jurycell.spice.library import SPICEINIT, check_corner
+from jurycell.benches import probe as probe_module
+from jurycell.benches.probe import (CASES, ROWS, capacitors_on, capacitors_to_sense,
+                                    loop_figures, split_gate)
+from jurycell.spice.library import SPICEINIT
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "netlist" / "ldo.spice"
-LOOP_BENCH = ROOT / "build" / "benches" / "loop.spice"
 PLANTED = ROOT / "tests" / "faults" / "probe" / "compensation_on_output.patch"
 STUDY = ROOT / "tests" / "cases" / "study" / "combo_4"
 
@@ -33,64 +32,14 @@ DIP_REBOUND = 0.02
 STEP_START = 31e-6
 STEP_END = 33e-6
 
-# the loop bench's order: loads 0, 0.1 and 10 mA, first without and then with 100 pF
-CASES = [(c, load) for c in ("1f", "100p") for load in ("0", "100u", "10m")]
-ROWS = {"0": "pm_no_load", "100u": "pm_light", "10m": "pm_heavy"}
 
 
 def corners():
     return {"tt": ("tt", 27, 1.5), "ff_hot": ("ff", 125, 1.95)}
 
 
-def bench_body():
-    if not LOOP_BENCH.is_file():
-        raise BenchError(f"no loop bench at {LOOP_BENCH}; run make benches first")
-    lines = LOOP_BENCH.read_text().splitlines()
-    starts = [k for k, line in enumerate(lines) if line.startswith("**.subckt")]
-    ends = [k for k, line in enumerate(lines) if line.startswith("**.ends")]
-    if len(starts) != 1 or len(ends) != 1:
-        raise BenchError(f"{LOOP_BENCH} holds no single bench body")
-    return lines[starts[0] + 1:ends[0]]
-
-
 def run_loop(netlist_text, corner, probe, folder):
-    """Crossover in Hz and margin in deg of each case of the loop bench, probed at SENSE or
-    on the split gate net."""
-    process, temperature, vdd = corners()[corner]
-    folder.mkdir(parents=True, exist_ok=True)
-    body = bench_body()
-    if probe == "gate":
-        netlist_text, body = split_gate(netlist_text), gate_probe_body(body)
-    (folder / "ldo.spice").write_text(netlist_text)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.spice").write_text("\n".join([
-        f"* loop probed at {probe}", f".lib {check_corner(process)} {process}",
-        f".temp {temperature}", f".param vdd={vdd}", f".include {folder / 'ldo.spice'}",
-        *body, ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True,
-                          text=True, timeout=1200,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    return loop_figures(done.stdout, done.returncode)
-
-
-def loop_figures(text, returncode=0):
-    """The six (crossover, margin) pairs of the loop bench's output, in its order."""
-    if returncode or re.search(r"^\s*error", text, re.I | re.M):
-        raise BenchError(f"ngspice failed: {text[-800:]}")
-    crossovers = re.findall(r"^crossover\s+=\s+(\S+)", text, re.M)
-    margins = re.findall(r"^(pm_\w+?)_(?:cmax_)?deg = (\S+)$", text, re.M)
-    if len(crossovers) != len(CASES) or len(margins) != len(CASES):
-        raise BenchError(f"expected {len(CASES)} crossovers and margins, found "
-                         f"{len(crossovers)} and {len(margins)}")
-    found = {}
-    for (capacitance, load), crossover, (row, margin) in zip(CASES, crossovers, margins):
-        if row != ROWS[load]:
-            raise BenchError(f"margin {row} where {ROWS[load]} was expected")
-        try:
-            found[(capacitance, load)] = (float(crossover), float(margin))
-        except ValueError:
-            raise BenchError(f"garbled figure {crossover!r} or {margin!r}") from None
-    return found
+    return probe_module.run_loop(netlist_text, *corners()[corner], probe, folder)
 
 
 def schematic():

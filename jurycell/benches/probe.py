@@ -1,6 +1,15 @@
+import os
 import re
+import subprocess
+from pathlib import Path
 
-from .deck import BenchError
+from ..spice.library import SPICEINIT, LibraryError, check_corner
+from .deck import ROOT, BenchError
+
+LOOP_BENCH = ROOT / "build" / "benches" / "loop.spice"
+# the loop bench's order: loads 0, 0.1 and 10 mA, first without and then with 100 pF
+CASES = [(c, load) for c in ("1f", "100p") for load in ("0", "100u", "10m")]
+ROWS = {"0": "pm_no_load", "100u": "pm_light", "10m": "pm_heavy"}
 
 GATE = "GATE"
 GATE_LOAD = "GATE_LOAD"
@@ -112,3 +121,61 @@ def capacitors_to_sense(text):
             line = " ".join(words)
         out.append(line)
     return "\n".join(out) + "\n"
+
+
+def bench_body(path=LOOP_BENCH):
+    """The lines of the netlisted loop bench between its **.subckt and **.ends comments."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no loop bench at {path}; run make benches first")
+    lines = path.read_text().splitlines()
+    starts = [k for k, line in enumerate(lines) if line.startswith("**.subckt")]
+    ends = [k for k, line in enumerate(lines) if line.startswith("**.ends")]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise BenchError(f"{path} holds no single bench body")
+    return lines[starts[0] + 1:ends[0]]
+
+
+def run_loop(netlist_text, process, temperature, vdd, probe, folder, timeout=1200):
+    """Crossover in Hz and margin in deg of each case of the loop bench on the netlist,
+    probed at SENSE or on the split gate net."""
+    if probe not in ("sense", "gate"):
+        raise BenchError(f"unknown probe {probe!r} (known: sense, gate)")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    body = bench_body()
+    if probe == "gate":
+        netlist_text, body = split_gate(netlist_text), gate_probe_body(body)
+    try:
+        library = check_corner(process)
+    except LibraryError as error:
+        raise BenchError(str(error)) from None
+    (folder / "ldo.spice").write_text(netlist_text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.spice").write_text("\n".join([
+        f"* loop probed at {probe}", f".lib {library} {process}", f".temp {temperature:g}",
+        f".param vdd={vdd:g}", f".include {folder / 'ldo.spice'}", *body, ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True,
+                          text=True, timeout=timeout,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    return loop_figures(done.stdout, done.returncode)
+
+
+def loop_figures(text, returncode=0):
+    """The six (crossover, margin) pairs of the loop bench's output, keyed by case."""
+    if returncode or re.search(r"^\s*error", text, re.I | re.M):
+        raise BenchError(f"ngspice failed: {text[-800:]}")
+    crossovers = re.findall(r"^crossover\s+=\s+(\S+)", text, re.M)
+    margins = re.findall(r"^(pm_\w+?)_(?:cmax_)?deg = (\S+)$", text, re.M)
+    if len(crossovers) != len(CASES) or len(margins) != len(CASES):
+        raise BenchError(f"expected {len(CASES)} crossovers and margins, found "
+                         f"{len(crossovers)} and {len(margins)}")
+    found = {}
+    for (capacitance, load), crossover, (row, margin) in zip(CASES, crossovers, margins):
+        if row != ROWS[load]:
+            raise BenchError(f"margin {row} where {ROWS[load]} was expected")
+        try:
+            found[(capacitance, load)] = (float(crossover), float(margin))
+        except ValueError:
+            raise BenchError(f"garbled figure {crossover!r} or {margin!r}") from None
+    return found
