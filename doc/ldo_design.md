@@ -1,14 +1,14 @@
 # Regulator design
 
-The regulator is a PMOS pass device driven by a folded-cascode error amplifier with an NMOS input pair, a load-adaptive bias and a transient booster. CC from VOUT to the pass gate splits the two loop poles, C_OUT sits on VOUT, and a res_xhigh_po string from VOUT to VSS carries the minimum load. Every size comes from the design plan of `jurycell.sizing.ldo_plan`, which writes `design/ldo.sizes.json`. `python -m jurycell.regulator` draws the schematics `xschem/ldo_amplifier.sch` and `xschem/ldo.sch` from that table, and a test fails when either differs from it.
+The regulator is a PMOS pass device driven by a folded-cascode error amplifier with an NMOS input pair, a load-adaptive bias and a transient booster. CC from SENSE to the pass gate splits the two loop poles, C_OUT sits on VOUT, and a res_xhigh_po string from VOUT to VSS carries the minimum load. Every size comes from the design plan of `jurycell.sizing.ldo_plan`, which writes `design/ldo.sizes.json`. `python -m jurycell.regulator` draws the schematics `xschem/ldo_amplifier.sch` and `xschem/ldo.sch` from that table, and a test fails when either differs from it.
 
 ## Ports
 
 | port | direction | range | note |
 | --- | --- | --- | --- |
 | VIN | supply | 1.5 to 1.95 V | pass source, amplifier supply |
-| VOUT | output | 1.2 V, 0 to 10 mA, 0 to 100 pF | pass drain, string, CC and C_OUT |
-| SENSE | input | 1.2 V | input of input_sense and bottom plate of the booster capacitor, tied to VOUT at the load |
+| VOUT | output | 1.2 V, 0 to 10 mA, 0 to 100 pF | pass drain, string and C_OUT |
+| SENSE | input | 1.2 V | input of input_sense, bottom plates of CC and of the booster capacitor, tied to VOUT at the load |
 | VREF | input | 1.2 V | input_reference and the bias follower's gate, an ideal source in the testbenches |
 | VSS | ground | 0 V | one substrate ground |
 
@@ -82,6 +82,25 @@ On the schematic the undershoot rows missed by 6.0 and 0.7 mV at ss, 125 C and V
 At ss, -40 C and VIN 1.5 V the Monte Carlo spread of VOUT is 1.79 mV (one sigma) at no load and 1.56 mV at 10 mA on the schematic (`signoff sim signoff/ldo.toml mc --schematic --corner ss_cold --samples 40`), and 2.14 and 1.91 mV on the extracted netlist (the same command without `--schematic`). At ss, 125 C the same runs give 1.86 and 1.53 mV on the schematic and 2.21 and 1.88 mV extracted. Every kit device line of the schematic netlist carries mult beside m, because the kit divides a device's mismatch by the square root of w l mult and would otherwise give a multi-finger device the mismatch of one finger. Without mult the schematic gave 4.55 and 3.91 mV at ss, -40 C, and at tt, 125 C, VIN 1.95 V (the case of finding B3 of the booster's review) 80 samples gave 9.6 mV at no load with one outside the window, against 2.07 mV and none with mult and 2.15 mV on the extracted netlist (`signoff sim signoff/ldo.toml mc --schematic --corner tt_hot --samples 80 --at vdd=1.95`).
 
 The lever chosen for the no-load margin is the load-adaptive bias together with CC of 18.2 pF and the booster's dead zone. At no load the margin is 73.1 deg at worst, and 56.7 deg with 100 pF, both at ff, -40 C, VIN 1.95 V, and 77.8 and 64.5 deg at best.
+
+## Loop probes
+
+Every element that carries the output back into the cell takes it from SENSE: the input pair, the booster capacitor and CC. Only the pass device's drain, C_OUT and the string sit on VOUT. The loop bench's probe between VOUT and SENSE then opens every loop through the output. CC ran from VOUT to the gate until 2026-12-25, which closed a loop from VOUT through CC, the gate and the pass device that never passed SENSE (finding DR18 of the design review).
+
+`tests/test_two_probe.py` checks this on the schematic. It splits the gate net in a copy of the netlist (`jurycell.benches.probe.split_gate`), the drivers and CC on one side and every transistor gate on it (the pass device and load_sense) on the other, and runs the loop bench with its Tian injection moved there. At 10 mA, where the adaptive bias is clamped, the gate-net probe must read the SENSE margin within 0.5 deg and its crossover within 2%, and at 0 and 0.1 mA, without and with 100 pF, both probes must keep 45 deg. A planted copy of the netlist with CC's plate back on VOUT (`tests/faults/probe/compensation_on_output.patch`) must show the gate-net probe crossing more than twice as high as the SENSE probe at 10 mA, so that the test cannot pass a design whose loop it does not open. The same file runs combo_4 of the load-step study with its capacitors moved to SENSE, which must read under 45 deg at ff, 125 C, VIN 1.95 V, 10 mA, 100 pF, with the dips of its step spaced within 25% of that crossover's period.
+
+| case | SENSE probe | gate-net probe |
+| --- | --- | --- |
+| tt, VIN 1.5 V, 10 mA | 93.7 deg at 311 MHz | 93.7 deg at 311 MHz |
+| tt, VIN 1.5 V, 10 mA, 100 pF | 94.3 deg at 93.9 MHz | 94.3 deg at 93.9 MHz |
+| tt, VIN 1.5 V, lowest at 0 and 0.1 mA | 61.3 deg (0 mA, 100 pF) | 62.1 deg (0 mA, 100 pF) |
+| ff, 125 C, VIN 1.95 V, 10 mA | 92.7 deg at 279 MHz | 92.7 deg at 279 MHz |
+| ff, 125 C, VIN 1.95 V, 10 mA, 100 pF | 93.3 deg at 83.4 MHz | 93.3 deg at 83.4 MHz |
+| ff, 125 C, VIN 1.95 V, lowest at 0 and 0.1 mA | 64.9 deg (0 mA, 100 pF) | 65.9 deg (0 mA, 100 pF) |
+| planted CC on VOUT, ff, 125 C, VIN 1.95 V, 10 mA | 88.8 deg at 0.598 MHz | 92.7 deg at 279 MHz |
+| combo_4 with capacitors on SENSE, ff, 125 C, VIN 1.95 V, 10 mA, 100 pF | 13.4 deg at 59.2 MHz | 13.3 deg at 59.2 MHz |
+
+The figures come from `jurycell.benches.probe.run_loop`, the function that the test calls, on the schematic of commit fc3b522 on 2026-12-25. With CC on SENSE the loop at 10 mA crosses where the pass device's transconductance meets C_OUT and the load, because above the amplifier's pole CC couples SENSE onto the gate in the ratio CC / (CC + C_gate), about 0.8. By hand, 0.8 gm_pass / (2 pi (C_OUT + C_L)) with 80 mS gives 255 MHz without load capacitance and 73 MHz with 100 pF. With CC on VOUT the SENSE probe read 0.6 MHz there and missed that loop.
 
 ## Sign-off time
 

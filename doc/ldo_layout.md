@@ -44,7 +44,7 @@ The booster's rows stand at the bottom, next to its capacitor and to each other,
 | block | drawing |
 | --- | --- |
 | pass device | 20 segments of 20 fingers of 5.745 / 0.2 um in 4 columns, each segment in its n-tap ring, with met3 source and drain buses along each column and met4 collectors for source (VIN), drain (VOUT) and gate |
-| CC | one array of 5 x 2 units of 30 x 30 um, top plate on GATE, bottom plate on VOUT |
+| CC | one array of 5 x 2 units of 30 x 30 um, top plate on GATE, bottom plate on SENSE |
 | C_OUT | arrays of 5 x 2 units with its ring and 2 x 6 units over the rows, top plates on VOUT, bottom plates on VSS |
 | booster capacitor | one array of 3 x 1 units, top plate on sb, bottom plate on SENSE |
 | string | one res_xhigh_po body of 0.35 x 10.88 um between two dummies, bottom end on the VSS ring |
@@ -60,7 +60,7 @@ Every port is labelled on metal in the top cell.
 | --- | --- | --- |
 | VIN | on the pass device's source collector | met4, 8 um wide |
 | VOUT | on the pass device's drain collector, where the load is taken | met4, 8 um wide |
-| SENSE | on its trunk, its own pin, tied to VOUT at the load by the user | met3 |
+| SENSE | on its trunk, which also takes CC's bottom plate, its own pin, tied to VOUT at the load by the user | met3 |
 | VREF | on its trunk | met3 |
 | VSS | on its trunk | met3 |
 
