@@ -128,26 +128,28 @@ The dead zone had a review round of its own, recorded in the design review's sec
 
 The undershoot, overshoot and load-train rows miss on today's design, so the levers of the plan's section Load step were tried on trial schematics and in the load-step model before the next design is built. Each attempt is a hand-edited copy of the schematic netlist in `tests/cases/study/<attempt>/`, with the configuration for `signoff sim`, the probe decks it cites and a README that holds its figures, its commands and the mechanism of what missed. Every attempt ran the step, loop and dc benches on the schematic at ss, 125 C, VIN 1.5 V, at ff, 125 C, VIN 1.95 V and at ss, -40 C, VIN 1.5 V. The table gives the worst of the three corners, with undershoot and overshoot taken over 0 and 100 pF, the lowest of the six margins and the highest iq.
 
-| attempt | change | undershoot | overshoot | train | lowest margin | iq |
-| --- | --- | --- | --- | --- | --- | --- |
-| baseline | the signed-off design | 206.0 mV | 465.5 mV | 745.3 mV | 59.1 deg | 25.6 uA |
-| paths_1 | pull-up of the booster's form, I_FIX floors on both paths | 204.9 mV | 360.9 mV | 797.7 mV | 59.2 deg | 32.5 uA |
-| paths_2 | sign rule as current added to each dead zone | 208.7 mV | 371.0 mV | 614.8 mV | 59.1 deg | 35.4 uA |
-| paths_3 | sign rule as two offset comparators that switch the paths | 204.9 mV | 363.3 mV | 411.2 mV | 59.1 deg | 36.9 uA |
-| paths_4 | mirror nodes held near threshold by followers on replicas | 185.5 mV | 411.2 mV | 462.2 mV | 59.1 deg | 38.9 uA |
-| paths_5 | output stages at L = 0.3 um, pull-up cut to 6 fingers | 177.1 mV | 328.4 mV | 302.1 mV | 59.2 deg | 38.9 uA |
-| paths_6 | dead zones of 1.5 rest currents | 172.8 mV | 312.5 mV | 293.8 mV | 59.1 deg | 37.7 uA |
-| paths_7 | pull-up detector chain in low-threshold PMOS | 172.6 mV | 314.3 mV | 296.8 mV | 59.2 deg | 38.3 uA |
-| bias_1 | dynamic bias from SENSE in both directions | 206.0 mV | 395.3 mV | 745.8 mV | 52.6 deg | 28.9 uA |
-| bias_2 | 12 of 14 CC units on the output cascode's source, folding sources of 32 fingers | 201.8 mV | 212.0 mV | 732.3 mV | 80.7 deg | 36.1 uA |
-| bias_3 | bias_2 with 300 pass fingers | 190.7 mV | 204.2 mV | 732.4 mV | 78.3 deg | 40.2 uA |
-| bias_4 | CC split between both output cascodes, booster removed, 300 pass fingers | 138.6 mV | 97.0 mV | 513.6 mV | 89.4 deg | 36.4 uA |
-| bias_5 | bias_4 with CC of 3 + 3 units and 250 pass fingers | 134.1 mV | 119.2 mV | 422.7 mV | 67.6 deg | 38.9 uA |
-| bias_6 | bias_5 with I_FIX floors on both folding nodes | 129.8 mV | 118.6 mV | 389.5 mV | 70.3 deg | 42.6 uA |
-| combo_1 | bias_6 with the booster of paths_6, switched on below VREF | 129.8 mV | 118.2 mV | 384.3 mV | 63.9 deg | 44.7 uA |
-| combo_2 | booster on at rest and off above VREF, release sink on VOUT | 122.6 mV | 118.2 mV | 376.2 mV | 50.7 deg | 45.0 uA |
-| combo_3 | gate clamp after a release, release sink of four times | 123.7 mV | 119.3 mV | 309.7 mV | 51.3 deg | 45.1 uA |
-| combo_4 | faster comparator, wider booster dead zone, floors of 16 fingers | 128.4 mV | 119.4 mV | 268.2 mV | 64.7 deg | 44.6 uA |
+| attempt | change | undershoot | overshoot | train | lowest margin, every loop opened | lowest margin, loops through SENSE only | iq |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| baseline | the signed-off design | 206.0 mV | 465.5 mV | 745.3 mV | not re-run | 59.1 deg | 25.6 uA |
+| paths_1 | pull-up of the booster's form, I_FIX floors on both paths | 204.9 mV | 360.9 mV | 797.7 mV | not re-run | 59.2 deg | 32.5 uA |
+| paths_2 | sign rule as current added to each dead zone | 208.7 mV | 371.0 mV | 614.8 mV | not re-run | 59.1 deg | 35.4 uA |
+| paths_3 | sign rule as two offset comparators that switch the paths | 204.9 mV | 363.3 mV | 411.2 mV | not re-run | 59.1 deg | 36.9 uA |
+| paths_4 | mirror nodes held near threshold by followers on replicas | 185.5 mV | 411.2 mV | 462.2 mV | not re-run | 59.1 deg | 38.9 uA |
+| paths_5 | output stages at L = 0.3 um, pull-up cut to 6 fingers | 177.1 mV | 328.4 mV | 302.1 mV | not re-run | 59.2 deg | 38.9 uA |
+| paths_6 | dead zones of 1.5 rest currents | 172.8 mV | 312.5 mV | 293.8 mV | not re-run | 59.1 deg | 37.7 uA |
+| paths_7 | pull-up detector chain in low-threshold PMOS | 172.6 mV | 314.3 mV | 296.8 mV | not re-run | 59.2 deg | 38.3 uA |
+| bias_1 | dynamic bias from SENSE in both directions | 206.0 mV | 395.3 mV | 745.8 mV | not re-run | 52.6 deg | 28.9 uA |
+| bias_2 | 12 of 14 CC units on the output cascode's source, folding sources of 32 fingers | 201.8 mV | 212.0 mV | 732.3 mV | 44.0 deg | 80.7 deg | 36.1 uA |
+| bias_3 | bias_2 with 300 pass fingers | 190.7 mV | 204.2 mV | 732.4 mV | 43.4 deg | 78.3 deg | 40.2 uA |
+| bias_4 | CC split between both output cascodes, booster removed, 300 pass fingers | 138.6 mV | 97.0 mV | 513.6 mV | 7.0 deg | 89.4 deg | 36.4 uA |
+| bias_5 | bias_4 with CC of 3 + 3 units and 250 pass fingers | 134.1 mV | 119.2 mV | 422.7 mV | 13.0 deg | 67.6 deg | 38.9 uA |
+| bias_6 | bias_5 with I_FIX floors on both folding nodes | 129.8 mV | 118.6 mV | 389.5 mV | 13.1 deg | 70.3 deg | 42.6 uA |
+| combo_1 | bias_6 with the booster of paths_6, switched on below VREF | 129.8 mV | 118.2 mV | 384.3 mV | 13.3 deg | 63.9 deg | 44.7 uA |
+| combo_2 | booster on at rest and off above VREF, release sink on VOUT | 122.6 mV | 118.2 mV | 376.2 mV | 13.2 deg | 50.7 deg | 45.0 uA |
+| combo_3 | gate clamp after a release, release sink of four times | 123.7 mV | 119.3 mV | 309.7 mV | 13.3 deg | 51.3 deg | 45.1 uA |
+| combo_4 | faster comparator, wider booster dead zone, floors of 16 fingers | 128.4 mV | 119.4 mV | 268.2 mV | 13.3 deg | 64.7 deg | 44.6 uA |
+
+The margins with every loop opened come from `python3 -m tests.cases.study.margins`, run on 2026-12-25, which moves every capacitor plate on VOUT but C_OUT's to SENSE in a copy of each trial netlist, so that the trial netlists stay as they were run, and takes the lower of the loop bench's margins probed at SENSE and on the split gate net (Loop margins of the study attempts with every loop opened, section Lowest margins). All nine attempts fall under 45 deg at the study corners, bias_2 and bias_3 by at most 1.6 deg with 44.0 and 43.4 deg for pm_light_cload_max at ss, -40 C, and bias_4 down to 7.0 deg for pm_light at ss, -40 C. bias_5 to combo_4 read 13.0 to 13.3 deg for pm_heavy_cload_max at ff, 125 C, VIN 1.95 V with crossovers near 59 MHz, and 12.4 to 12.6 deg at ff, -40 C, VIN 1.95 V.
 
 The model (`python -m tests.cases.study.model.levers`, README in `tests/cases/study/model/`) ran the same levers on the two-node model first. It found that undershoot moves only with the booster's speed and strength, that no variant of today's topology reaches 150 mV at every corner even in the model (159.7 mV at best, with a quarter of the mirror node's capacitance and twice the gain), that a pull-up of the booster's full strength runs away through CC without load capacitance, and that the model cannot express the sign rule, because its detectors see SENSE only through C_b. It is 3 to 13% optimistic against the step bench (Load-step model, section Agreement with the step bench).
 
@@ -155,9 +157,9 @@ The paths attempts kept CC on the gate and added a pull-up of the booster's form
 
 The bias attempts changed the amplifier instead. Dynamic bias through coupling capacitors gave 10.1 uA at the gate 20 ns into the step, against 457 uA from the booster (bias_1). CC moved onto the output branch's cascode node took it off the gate, so a rising VOUT pushes the gate up through cascode_output and the overshoot fell to about 210 mV (bias_2). CC split between that node and the source of a new NMOS cascode on the bottom mirror, with folding sources of 32 fingers, drives the gate from both cascodes at 36 to 49 uA within 10 ns and needs no booster (bias_4 to bias_6), and 250 pass fingers keep gain_heavy at 48.0 dB at ss, -40 C. bias_6 meets undershoot and overshoot at every study corner with at least 20 mV to spare against the 150 mV target, and every train from 0.1 mA stays at or below 141.5 mV. Its trains from 0 mA miss, because at no load the adaptive bias holds the cascodes at a few microamperes and the gate starts 139 mV above its level at 0.1 mA.
 
-The combo attempts added to bias_6 what the trains from no load need. A comparator biased from I_FIX is too slow to switch a booster on during an edge (combo_1), so the booster rests enabled and the comparator only turns it off while SENSE lies some 31 mV above VREF, which holds it off while VOUT falls back after a release. A clamp that keeps the pass device at about 9 uA after a release stops the adaptive bias from collapsing before the next edge (combo_3), and a faster comparator with a wider dead zone gives back the no-load margin and brings iq under 45 uA (combo_4).
+The combo attempts added to bias_6 what the trains from no load need. A comparator biased from I_FIX is too slow to switch a booster on during an edge (combo_1), so the booster rests enabled and the comparator only turns it off while SENSE lies some 31 mV above VREF, which holds it off while VOUT falls back after a release. A clamp that keeps the pass device at about 9 uA after a release stops the adaptive bias from collapsing before the next edge (combo_3), and a faster comparator with a wider dead zone gives back the no-load margin and brings iq under 45 uA (combo_4). With every loop opened, combo_4's lowest no-load margin at the study corners is 30.6 deg against combo_3's 29.7 deg.
 
-combo_4 is the design chosen for the next step. It meets undershoot and overshoot at every study corner with at least 21 mV to spare against the 150 mV target, keeps every margin at 64.7 deg or more at the study corners and 78.4 deg at ff, -40 C, VIN 1.95 V, draws 44.6 uA at worst, starts up in 1.89 us at worst, and has the lowest trains of any attempt within the iq target. paths_7 lost because a pull-up on a gate that carries CC closes a loop through CC onto VOUT, and below that loop's unity it cannot catch a release at VIN 1.5 V before VOUT reaches VIN, which holds the overshoot near 300 mV. bias_6 lost the trains from no load by 68 to 121 mV, and combo_2 and combo_3 lost margin (50.7 and 51.3 deg) and, for combo_3, the iq target.
+combo_4 is the design chosen for the next step. It meets undershoot and overshoot at every study corner with at least 21 mV to spare against the 150 mV target, keeps every margin at 64.7 deg or more at the study corners and 78.4 deg at ff, -40 C, VIN 1.95 V, draws 44.6 uA at worst, starts up in 1.89 us at worst, and has the lowest trains of any attempt within the iq target. With every loop opened its lowest margin is 13.3 deg, for pm_heavy_cload_max at ff, 125 C, VIN 1.95 V, and 12.5 deg at ff, -40 C, VIN 1.95 V. paths_7 lost because a pull-up on a gate that carries CC closes a loop through CC onto VOUT, and below that loop's unity it cannot catch a release at VIN 1.5 V before VOUT reaches VIN, which holds the overshoot near 300 mV. bias_6 lost the trains from no load by 68 to 121 mV, and combo_2 and combo_3 lost margin (50.7 and 51.3 deg) and, for combo_3, the iq target. With every loop opened, combo_2 and combo_3 read 13.2 and 13.3 deg, within 0.1 deg of combo_4.
 
 combo_4 still has three defects, which the next design must take on.
 

@@ -33,6 +33,19 @@ Against bias_6 the worst train falls by 121.3, 70.2 and 68.1 mV at ss_hot, ff_ho
 
 Outside the three study corners, the loop bench at ff, -40 C and VIN 1.95 V gives 78.4 deg for pm_no_load_cload_max (bias_6 78.9 deg) and at least 84.7 deg for the other margins. The startup bench gives 1.89 us at ss_cold, 0.92 us at ss_hot and 0.28 us at ff_hot against 20 us, so neither the clamp nor the release sink holds VOUT back at power-up.
 
+## Margins with every loop opened
+
+The margins under Figures opened only the loops through SENSE. On 2026-12-25 the loop bench ran again on a copy of `ldo.spice` with the plates of CC on VOUT moved to SENSE, probed at SENSE and on the split gate net, by `python3 -m tests.cases.study.margins` from the project's root (Loop margins of the study attempts with every loop opened, section combo_4). The table gives the lowest of the six cases at each corner, each case taken at the lower of the two probes.
+
+| corner | lowest margin, every loop opened | case | probe | crossover | lowest margin, loops through SENSE only |
+| --- | --- | --- | --- | --- | --- |
+| ss_hot, 1.5 V | 19.6 deg | pm_heavy_cload_max | both, within 0.1 deg | 52.6 MHz | 88.2 deg |
+| ff_hot, 1.95 V | 13.3 deg | pm_heavy_cload_max | gate | 59.2 MHz | 83.7 deg |
+| ss_cold, 1.5 V | 20.3 deg | pm_light | gate | 20.2 MHz | 64.7 deg |
+| ff_cold, 1.95 V | 12.5 deg | pm_heavy_cload_max | gate | 70.2 MHz | 78.4 deg |
+
+At 10 mA both probes read 12.5 to 26.0 deg at every corner. The crossover of 59.2 MHz at ff_hot with 100 pF is a period of 16.9 ns, against the dips about 20 ns apart under Probes.
+
 ## Probes
 
 The deck `step_probe.cir` repeats the step bench's single step and release at ff, 125 C, VIN 1.95 V with 100 pF, and `python3 ../paths_5/probe_summary.py step_probe.txt vout,gate,bx,release,clamp` reads its output, where clamp is node cz.
