@@ -77,7 +77,7 @@ def test_every_amplifier_device_has_a_row():
 
 def test_row_of_unlike_devices_is_refused():
     table = copy.deepcopy(TABLE)
-    table["devices"]["tail"]["w"] = 3.0
+    table["devices"]["tail"]["w"] = 3.2
     with pytest.raises(ldo.LayoutError, match="tail differs in w"):
         ldo.row_spec(table, ["bias_master", "tail"])
 

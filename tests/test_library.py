@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from jurycell import extracted, wiring
-from jurycell.spice.library import KitError, LibraryError, corners, default_library, kit_root
+from jurycell.spice.library import (KitError, LibraryError, corners, default_library,
+                                    inner_width_edges, kit_root)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -62,3 +63,21 @@ def test_command_lines_fail_without_pdk_root(tmp_path):
         assert run.returncode == status, (name, run.stderr[-600:])
         assert "PDK_ROOT is not set" in run.stderr and "Traceback" not in run.stderr, name
     assert not (tmp_path / "out.spice").exists()
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
+def test_width_edges_of_the_combined_models(device):
+    assert inner_width_edges(device) == [0.55, 1.0, 3.0, 5.0, 7.0]
+
+
+def test_width_edges_of_the_binned_models_differ_by_device():
+    library = kit_root() / "libs.tech" / "ngspice" / "sky130.lib.spice"
+    shared = [0.55, 0.64, 0.84, 1.0, 1.26, 1.68, 2.0, 3.0, 5.0, 7.0]
+    assert inner_width_edges("nfet_01v8", library=library) == sorted(
+        shared + [0.39, 0.42, 0.52, 0.54, 0.58, 0.6, 0.61, 0.65, 0.74])
+    assert inner_width_edges("pfet_01v8", library=library) == sorted(shared + [1.65])
+
+
+def test_width_edges_need_the_kit(nokit_root):
+    with pytest.raises(KitError, match="holds no sky130A kit"):
+        inner_width_edges("nfet_01v8")

@@ -126,3 +126,48 @@ def test_missing_or_garbled_table_is_refused(tmp_path):
 def test_symbol_pins_follow_the_subcircuit_ports():
     text = symbol("ldo_amplifier", {"ports": topology.AMPLIFIER_PORTS})
     assert re.findall(r"name=(\w+) dir=inout", text) == topology.AMPLIFIER_PORTS
+
+
+def resized(name, **size):
+    table = copy.deepcopy(TABLE)
+    table["devices"][name].update(size)
+    return table
+
+
+@pytest.mark.parametrize("name,size,message", [
+    ("fold_diode", dict(w=1.0), "fold_diode: pfet_01v8 W = 1 um lies on the edge at 1 um"),
+    ("tail", dict(w=1.0), "tail: nfet_01v8 W = 1 um lies on the edge at 1 um"),
+    ("tail", dict(w=1.0 + 5e-10), "tail: nfet_01v8 W = 1 um lies on the edge at 1 um"),
+    ("tail", dict(l=2.0), "tail: nfet_01v8 L = 2 um lies on the edge at 2 um"),
+    ("cascode_sense", dict(l=0.5), "cascode_sense: pfet_01v8 L = 0.5 um lies on the edge"),
+])
+def test_size_on_a_bin_edge_is_refused(name, size, message):
+    with pytest.raises(topology.TableError, match=re.escape(message)):
+        regulator.amplifier(resized(name, **size))
+
+
+@pytest.mark.parametrize("name,size", [
+    ("fold_diode", dict(w=1.005)),
+    ("tail", dict(w=1.005)),
+    ("tail", dict(w=1.0 + 2e-9)),
+    ("tail", dict(l=2.005)),
+    # 0.42 um is no edge of either device, only the narrowest width of the combined models
+    ("tail", dict(w=0.42)),
+    ("fold_diode", dict(w=0.42)),
+])
+def test_size_off_a_bin_edge_is_accepted(name, size):
+    found = {d["name"]: d for d in regulator.amplifier(resized(name, **size))["devices"]}
+    assert all(found[f"M{name}"][key] == value for key, value in size.items())
+
+
+def test_committed_table_lies_off_every_bin_edge():
+    cells = [regulator.amplifier(TABLE), regulator.regulator(TABLE)]
+    names = {d["name"] for cell in cells for d in cell["devices"]}
+    assert {f"M{name}" for name in topology.AMPLIFIER_FETS | topology.REGULATOR_FETS} <= names
+
+
+def test_table_reader_without_the_kit_fails(monkeypatch, tmp_path):
+    (tmp_path / "nokit").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(topology.TableError, match="model bins of pfet_01v8 cannot be read"):
+        regulator.regulator(TABLE)

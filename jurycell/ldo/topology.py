@@ -1,6 +1,8 @@
 import json
 from pathlib import Path
 
+from ..spice.library import EDGE_TOLERANCE, LibraryError, inner_length_edges, inner_width_edges
+
 TABLE = Path(__file__).resolve().parents[2] / "design" / "ldo.sizes.json"
 
 # drain, gate, source and body of every transistor of the amplifier cell
@@ -46,6 +48,8 @@ REGULATOR_RESISTORS = {"string": ("VOUT", "VSS", "VSS")}
 REGULATOR_CAPACITORS = {"compensation": ("GATE", "SENSE"), "output": ("VOUT", "VSS")}
 REGULATOR_PORTS = ["VIN", "VOUT", "SENSE", "VREF", "VSS"]
 
+KINDS = {"nfet_01v8": "nfet", "pfet_01v8": "pfet"}
+
 
 class TableError(ValueError):
     pass
@@ -77,14 +81,34 @@ def table_entry(table, group, name, keys):
     return entry
 
 
+def fet_entry(table, name):
+    """A transistor's entry, refused on an edge between two model bins of its device."""
+    entry = table_entry(table, "devices", name, ("w", "l", "m"))
+    model = entry.get("model")
+    if model not in KINDS:
+        raise TableError(f"{name}: model {model!r} is not a kit transistor")
+    try:
+        edges = {"W": inner_width_edges(model), "L": inner_length_edges(model)}
+    except LibraryError as error:
+        raise TableError(f"{name}: the model bins of {model} cannot be read ({error})") from None
+    # Refuse hand-chosen sizes on an edge too, because ngspice takes either bin there
+    # depending on how the size was written, and currents differed by up to 31%.
+    for key, found in edges.items():
+        size = entry[key.lower()]
+        for edge in found:
+            if abs(size - edge) <= EDGE_TOLERANCE:
+                raise TableError(f"{name}: {model} {key} = {size:g} um lies on the edge at "
+                                 f"{edge:g} um between two model bins; choose a size inside "
+                                 f"one bin")
+    return entry
+
+
 def devices(table, fets, resistors, capacitors):
     """Device list in the form that jurycell.schematic draws, sizes from the table."""
     found = []
     for name, (d, g, s, b) in fets.items():
-        entry = table_entry(table, "devices", name, ("w", "l", "m"))
-        kind = {"nfet_01v8": "nfet", "pfet_01v8": "pfet"}.get(entry.get("model"))
-        if kind is None:
-            raise TableError(f"{name}: model {entry.get('model')!r} is not a kit transistor")
+        entry = fet_entry(table, name)
+        kind = KINDS[entry["model"]]
         found.append(dict(name=f"M{name}", kind=kind, w=entry["w"], l=entry["l"],
                           m=int(entry["m"]), d=d, g=g, s=s, b=b))
     for name, (p, n, body) in resistors.items():

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-DEVICES = ("nfet_01v8", "pfet_01v8")
+DEVICES = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")
 
 # a size within this many um of a bin edge counts as on it, which is stricter than ngspice
 EDGE_TOLERANCE = 1e-9
@@ -143,12 +143,16 @@ def _bin(card):
                                          for k in ("lmin", "lmax", "wmin", "wmax")))
 
 
-@lru_cache(maxsize=None)
 def bins(device, corner="tt", library=None):
     """The model bins that ngspice chooses from for a kit device, sizes in um."""
     if device not in DEVICES:
         raise LibraryError(f"unknown device {device!r} (known: {', '.join(DEVICES)})")
-    path = check_corner(corner, library)
+    # resolve the kit on every call, so that a cached read cannot hide a missing kit
+    return _bins(device, corner, check_corner(corner, library))
+
+
+@lru_cache(maxsize=None)
+def _bins(device, corner, path):
     subckt = f"sky130_fd_pr__{device}"
     model = None
     inside = False
@@ -196,6 +200,12 @@ def inner_length_edges(device, corner="tt", library=None):
     """Lengths in um where one bin ends and the next begins."""
     found = bins(device, corner, library)
     return sorted({b.lmin for b in found} & {b.lmax for b in found})
+
+
+def inner_width_edges(device, corner="tt", library=None):
+    """Widths in um where one bin ends and another begins, at any length."""
+    found = bins(device, corner, library)
+    return sorted({b.wmin for b in found} & {b.wmax for b in found})
 
 
 def width_range(device, length, corner="tt", library=None):
