@@ -140,6 +140,9 @@ def resized(name, **size):
     ("tail", dict(w=1.0 + 5e-10), "tail: nfet_01v8 W = 1 um lies on the edge at 1 um"),
     ("tail", dict(l=2.0), "tail: nfet_01v8 L = 2 um lies on the edge at 2 um"),
     ("cascode_sense", dict(l=0.5), "cascode_sense: pfet_01v8 L = 0.5 um lies on the edge"),
+    # edges of the kit's binned library only
+    ("tail", dict(w=0.42), "tail: nfet_01v8 W = 0.42 um lies on the edge at 0.42 um"),
+    ("fold_diode", dict(w=1.65), "fold_diode: pfet_01v8 W = 1.65 um lies on the edge"),
 ])
 def test_size_on_a_bin_edge_is_refused(name, size, message):
     with pytest.raises(topology.TableError, match=re.escape(message)):
@@ -151,9 +154,10 @@ def test_size_on_a_bin_edge_is_refused(name, size, message):
     ("tail", dict(w=1.005)),
     ("tail", dict(w=1.0 + 2e-9)),
     ("tail", dict(l=2.005)),
-    # 0.42 um is no edge of either device, only the narrowest width of the combined models
-    ("tail", dict(w=0.42)),
+    ("tail", dict(w=0.425)),
+    # 0.42 um is an nfet edge of the binned library only, and 1.65 um a pfet one
     ("fold_diode", dict(w=0.42)),
+    ("tail", dict(w=1.65)),
 ])
 def test_size_off_a_bin_edge_is_accepted(name, size):
     found = {d["name"]: d for d in regulator.amplifier(resized(name, **size))["devices"]}

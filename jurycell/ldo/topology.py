@@ -1,7 +1,7 @@
 import json
 from pathlib import Path
 
-from ..spice.library import EDGE_TOLERANCE, LibraryError, inner_length_edges, inner_width_edges
+from ..spice.library import EDGE_TOLERANCE, LibraryError, size_edges
 
 TABLE = Path(__file__).resolve().parents[2] / "design" / "ldo.sizes.json"
 
@@ -88,7 +88,8 @@ def fet_entry(table, name):
     if model not in KINDS:
         raise TableError(f"{name}: model {model!r} is not a kit transistor")
     try:
-        edges = {"W": inner_width_edges(model), "L": inner_length_edges(model)}
+        widths, lengths = size_edges(model)
+        edges = {"W": widths, "L": lengths}
     except LibraryError as error:
         raise TableError(f"{name}: the model bins of {model} cannot be read ({error})") from None
     # Refuse hand-chosen sizes on an edge too, because ngspice takes either bin there

@@ -208,6 +208,25 @@ def inner_width_edges(device, corner="tt", library=None):
     return sorted({b.wmin for b in found} & {b.wmax for b in found})
 
 
+def kit_libraries():
+    """The combined library that every run here loads, and the kit's binned library."""
+    root = kit_root() / "libs.tech"
+    return (root / "combined" / "sky130.lib.spice", root / "ngspice" / "sky130.lib.spice")
+
+
+def size_edges(device, corner="tt"):
+    """Width and length edges of the device in either of the kit's libraries.
+
+    The binned library cuts widths much finer than the combined one (0.42 um is an nfet
+    edge only there), and a size chosen now should hold whichever library a user loads.
+    """
+    widths, lengths = set(), set()
+    for library in kit_libraries():
+        widths.update(inner_width_edges(device, corner, library))
+        lengths.update(inner_length_edges(device, corner, library))
+    return sorted(widths), sorted(lengths)
+
+
 def width_range(device, length, corner="tt", library=None):
     """Lowest and highest width in um that finds a model bin at this length."""
     low, high = length_range(device, corner, library)

@@ -3,8 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from jurycell.spice.library import (EDGE_TOLERANCE, LibraryError, inner_length_edges,
-                                    inner_width_edges)
+from jurycell.spice.library import EDGE_TOLERANCE, LibraryError, size_edges
 
 STUDY = Path(__file__).resolve().parent
 ELEMENT = re.compile(r"^X\S*\s.*\bsky130_fd_pr__(\w*fet\w*)\b", re.I)
@@ -34,8 +33,8 @@ def transistors(path):
 
 def on_edges(device, width, length, corner):
     hits = []
-    for key, size, edges in (("W", width, inner_width_edges(device, corner)),
-                             ("L", length, inner_length_edges(device, corner))):
+    widths, lengths = size_edges(device, corner)
+    for key, size, edges in (("W", width, widths), ("L", length, lengths)):
         hits += [f"{key} {edge:g}" for edge in edges if abs(size - edge) <= EDGE_TOLERANCE]
     return hits
 

@@ -42,7 +42,7 @@ The plan is evaluated at ss, -40 C, VIN 1.5 V and 10 mA, the worst corner for he
 | string | res_xhigh_po 0.35 x 10.88 um, 80 kOhm |
 | bias resistor | res_xhigh_po 0.35 x 80.07 um, 590 kOhm |
 
-Every length lies inside one of the kit's model bins. The bins of both transistors meet at L = 0.15, 0.18, 0.25, 0.5, 1, 2, 4 and 8 um, and on such an edge ngspice takes either bin depending on how the length was written. A pass finger at L = 0.18 um carried 31% more current with its size given as parameters than as literals in the kit's HSPICE compatibility mode (the deck `tests/cases/bin_edge/literal_and_parameter.cir`). The operators therefore refuse a length on an edge. The reader of the sizing table refuses any transistor, hand-chosen ones included, whose length lies on such an edge or whose width lies on one of the width edges at 0.55, 1, 3, 5 and 7 um.
+Every length lies inside one of the kit's model bins. The bins of both transistors meet at L = 0.18, 0.25, 0.5, 1, 2, 4 and 8 um, and on such an edge ngspice takes either bin depending on how the length was written. A pass finger at L = 0.18 um carried 31% more current with its size given as parameters than as literals in the kit's HSPICE compatibility mode (the deck `tests/cases/bin_edge/literal_and_parameter.cir`). The operators therefore refuse a length on an edge. The reader of the sizing table refuses any transistor, hand-chosen ones included, whose length or width lies on an edge of the combined library that every run here loads or of the kit's binned library, which cuts widths finer (0.42 um is an nfet edge only there). Both lists are in the study's README, section Sizes on bin edges, with the trial sizes that sit on them.
 
 ## Results after extraction
 
