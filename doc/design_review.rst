@@ -410,8 +410,8 @@ worked by hand on the assumption that it copies the booster's rule and sizes.
      - high
      - Each path acts only on the sign of the error, and the paths' bias and
        sink currents have a floor from I_FIX.
-     - The overshoot rows of the step bench (472.8 and 429.0 mV at worst
-       after extraction). ``test_release_recovers_with_the_booster_at_rest``
+     - The overshoot rows of the step bench (478.5 and 434.4 mV at worst on
+       the reduced RC netlist). ``test_release_recovers_with_the_booster_at_rest``
        in ``tests/test_ldo_benches.py`` fails today (bx up 278 and 289 mV,
        back within 6 mV after 8.3 and 9.6 us with 0 and 100 pF) and is a
        listed miss until the paths are rebuilt.
@@ -435,5 +435,117 @@ worked by hand on the assumption that it copies the booster's rule and sizes.
      - The row takes the worst of low currents 0 and 0.1 mA, 1 and 2 MHz, and
        0 and 100 pF, measured from the level at the low current.
      - The step bench runs all eight trains and prints their worst as
-       train_mv (746.2 mV after extraction, from 0 mA at 2 MHz with 100 pF at
-       tt, VIN 1.95 V).
+       train_mv (746.4 mV on the reduced RC netlist, from 0 mA at 2 MHz at
+       ss, -40 C, VIN 1.95 V).
+
+Findings on the loop probe and the cascode compensation
+-------------------------------------------------------
+
+The load-step study chose combo_4, which moves CC from the gate onto the
+cascode nodes of both output branches. Its loop gain was then measured with the
+loop bench's Tian method at SENSE, at the pass device's gate terminal and at its
+drain, on combo_4 and on the signed-off schematic (finding DR18). The plan was
+changed so that every element that carries the output back into the cell takes
+it from SENSE, and a second review with no part in the change read the
+requirements, the plan, the design description with its study and the chosen
+netlist, worked its cases by hand, and ran one case with a probe that splits the
+whole gate net (DR19 to DR24).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - DR18
+     - combo_4 at ff, 125 C, VIN 1.95 V, 10 mA, 100 pF. The SENSE probe read
+       87.8 deg at 1.06 MHz, the gate and drain probes 13.3 deg at 58.9 MHz,
+       and the step rang seven times 20 ns apart, because CC on VOUT closes a
+       loop through a cascode, the gate and the pass device that never passes
+       SENSE. The signed-off design carried CC from VOUT to the gate in the
+       same way.
+     - high
+     - CC's plate moved from VOUT to SENSE in the topology, the schematics and
+       the layout, where SENSE's trunk now takes it. No capacitor of the
+       regulator's netlist joins VOUT to anything but VSS.
+     - ``tests/test_two_probe.py``: at tt and at ff, 125 C, VIN 1.95 V both
+       probes read the same margin and crossover at 10 mA, and a planted copy
+       with CC on VOUT shows the gate-net probe at 279 MHz against 0.598 MHz
+       at SENSE. combo_4 with its capacitors on SENSE reads 13.4 deg at
+       59.2 MHz there, with its dips spaced within 25% of that period. After
+       extraction the six margin rows hold 58.0 deg at worst (design
+       description, section Results after extraction).
+   * - DR19
+     - With CC on the cascode nodes the inner loop crosses near
+       sqrt(sum gm_c gm_pass / (C_gate (C_OUT + C_L))), 52 to 62 MHz with
+       100 pF and 108 MHz without for combo_4, whatever CC is, so fewer units
+       and a series resistor cannot give 45 deg.
+     - high
+     - The plan names a Miller part from SENSE to the gate, with its zero at
+       or below that crossover, as the lever.
+     - Not run in this release. The next study's attempts on the inner loop
+       carry it. The signed-off design keeps CC on the gate, where this loop
+       does not arise, and the study's margins with every loop opened are in
+       the design description's section Load-step study (13.0 to 13.3 deg
+       for bias_5 to combo_4).
+   * - DR20
+     - The study spent iq to 52 uA for the trains, but every current but the
+       string follows I_FIX through the bias resistor, so at res low with
+       the plan's 14% of tc1 a nominal 52 uA becomes about 70 uA at ff,
+       125 C, VIN 1.95 V.
+     - high
+     - The iq target is the nominal figure that keeps that crossing under
+       60 uA, about 44 uA for today's bias.
+     - Not run in this release. The corner crossings study
+       (``study:crossings`` in ``signoff/pending``) and each next study
+       attempt's iq at that crossing.
+   * - DR21
+     - GATE drives load_sense, whose current sets the cascodes' bias, and
+       both reach the gate again, so a loop closes on the gate net alone that
+       neither a SENSE probe nor a probe at the pass device's gate terminal
+       opens. combo_4 with its capacitors on SENSE read 53.3 deg with the gate
+       net split where SENSE read 37.1 deg at ff, 125 C, VIN 1.95 V, no load,
+       100 pF.
+     - high
+     - The two-probe test splits the whole gate net, between its drivers with
+       CC and every transistor gate on it.
+     - ``tests/test_two_probe.py`` at tt and at ff, 125 C, VIN 1.95 V: at 0
+       and 0.1 mA, without and with 100 pF, both probes keep 45 deg (61.3
+       and 62.1 deg at worst at tt, 64.9 and 65.9 deg at ff, 125 C).
+   * - DR22
+     - With CC and the booster capacitor on SENSE, SENSE carries tens of
+       microamperes in a step, and a resistance from VOUT to SENSE at the
+       load makes a pole inside the loop that no bench had.
+     - medium
+     - The loop and step benches run with a resistance in series with SENSE,
+       and the design description states the largest one that keeps every
+       row.
+     - The loop and step benches with 200, 500 and 1000 Ohm in series with
+       SENSE at every corner (``tests/cases/sense_resistance``). 200 Ohm
+       keeps every row and 57.9 deg of margin. 500 Ohm takes one undershoot
+       point over 200 mV and 1 kOhm takes pm_heavy to 42.0 deg.
+   * - DR23
+     - A comparator of the sign rule trips at n UT ln 2, 18 mV at -40 C,
+       against some 20 mV of offset per sigma by estimate, so some parts
+       would run a release sink at rest, which only iq sees.
+     - medium
+     - Two locked rows hold iq at no load in every one of 40 mismatch
+       samples, and the comparator's offset stays below a quarter of its
+       threshold.
+     - Rows iq_mc and iq_mc_cold, with the mc bench printing iq in each
+       sample, 27.3 and 24.7 uA at worst after extraction. The signed-off
+       design has no comparator yet.
+   * - DR24
+     - Sizes on bin edges in combo_4: release_sink and clamp_pull at W = 1 um
+       and L = 0.5 um, four comparator loads at W = 1 um, booster_disable and
+       cascode_sink_bias as nfets of W = 0.42 um.
+     - low
+     - The sizing table's reader refuses a width or length on an edge of
+       either of the kit's libraries, hand-chosen sizes included.
+     - ``tests/test_regulator.py`` refuses W = 1 um on both devices and an
+       nfet of W = 0.42 um, an edge of the kit's binned library only. The
+       study's README lists the 19 trial sizes on an edge, which stay as they
+       were run.

@@ -46,34 +46,34 @@ Every length lies inside one of the kit's model bins. The bins of both transisto
 
 ## Results after extraction
 
-`signoff run signoff/ldo.toml` judges every row on the reduced RC netlist of the layout, `build/reduced/ldo.spice` ([Regulator layout](ldo_layout.md), section Extraction for simulation), at the seven corners of the specification, with VIN 1.5 and 1.95 V where the row asks for both. The RC column comes from that command's run of 2026-12-25 on commit c6b5983. The C column is the run before, on the merged C extraction (`build/merged/ldo.spice`), and the schematic column the run before the layout. Targets are the plan's: 55 deg of margin, 150 mV of undershoot and VOUT within 2%.
+`signoff run signoff/ldo.toml` judges every row on the reduced RC netlist of the layout, `build/reduced/ldo.spice` ([Regulator layout](ldo_layout.md), section Extraction for simulation), at the seven corners of the specification, with VIN 1.5 and 1.95 V where the row asks for both. The first column of figures comes from that command's run of 2026-12-25 on the tree of commit fc3b522, which moved CC's plate from VOUT to SENSE. The next three give the design with CC on VOUT: the command's run of the same day on commit c6b5983 (reduced RC netlist), the run before on the merged C extraction, and the run on the schematic before the layout. Targets are the plan's: 55 deg of margin, 150 mV of undershoot and VOUT within 2%.
 
-| row | limit | RC, worst | where | C, worst | schematic, worst | target |
-| --- | --- | --- | --- | --- | --- | --- |
-| vout_min | 1.164 V | 1.1991 V | ss_cold, 1.5 V | 1.1991 V | 1.1991 V | met |
-| vout_max | 1.236 V | 1.2037 V | ff_hot, 1.95 V | 1.2037 V | 1.2037 V | met |
-| iq | 60 uA | 25.6 uA | ff_hot, 1.95 V | 25.6 uA | 25.6 uA | |
-| pm_light | 45 deg | 81.4 deg | ff_hot, 1.5 V | 81.4 deg | 81.9 deg | met |
-| pm_heavy | 45 deg | 88.6 deg | ss_cold, 1.5 V | 88.4 deg | 88.8 deg | met |
-| gain_heavy | 40 dB | 75.6 dB | ff_hot | 75.9 dB | 75.9 dB | |
-| undershoot | 200 mV | 218.5 mV | ss_hot, 1.5 V | 228.1 mV | 206.0 mV | missed |
-| mc_yield | 0.95 | 1.0 | ss_cold and ss_hot | 1.0 | 1.0 | |
-| pm_no_load | 45 deg | 72.3 deg | ff_cold, 1.95 V | 72.5 deg | 73.1 deg | met |
-| pm_no_load_cload_max | 45 deg | 56.0 deg | ff_cold, 1.95 V | 56.3 deg | 56.7 deg | met |
-| pm_light_cload_max | 45 deg | 71.6 deg | ff_hot, 1.95 V | 71.7 deg | 72.2 deg | met |
-| pm_heavy_cload_max | 45 deg | 88.3 deg | tt, 1.5 V | 88.2 deg | 88.6 deg | met |
-| undershoot_cload_max | 200 mV | 217.4 mV | ss_hot, 1.5 V | 230.8 mV | 200.7 mV | missed |
-| settling_no_load | 5 us | 1.07 us | ss_cold, 1.5 V | 1.08 us | 1.06 us | |
-| overshoot | 200 mV | 478.7 mV | ff_hot, 1.95 V | 472.8 mV | 465.5 mV | missed |
-| overshoot_cload_max | 200 mV | 434.6 mV | tt_hot, 1.95 V | 429.0 mV | 421.4 mV | missed |
-| load_train | 200 mV | 746.4 mV | ss_cold, 1.95 V | 746.2 mV | 746.4 mV | missed |
-| iq_mc | 60 uA | 26.5 uA | ff_hot, 1.95 V, sample 22 | | | |
-| iq_mc_cold | 60 uA | 23.9 uA | ss_cold, sample 22 | | | |
-| psrr_1k (stretch) | 40 dB | 49.6 dB | ss_hot, 1.95 V | 49.7 dB | 49.7 dB | |
-| startup (stretch) | 20 us | 9.95 us | ss_cold | 10.3 us | 9.96 us | |
-| area (stretch) | 80,000 um2 | 69,100 um2 | | 69,100 um2 | | |
+| row | limit | CC on SENSE, RC | where | CC on VOUT, RC | CC on VOUT, C | schematic | target |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| vout_min | 1.164 V | 1.1991 V | ss_cold, 1.5 V | 1.1991 V | 1.1991 V | 1.1991 V | met |
+| vout_max | 1.236 V | 1.2037 V | ff_hot, 1.95 V | 1.2037 V | 1.2037 V | 1.2037 V | met |
+| iq | 60 uA | 25.6 uA | ff_hot, 1.95 V | 25.6 uA | 25.6 uA | 25.6 uA | |
+| pm_light | 45 deg | 89.7 deg | ss_cold, 1.5 V | 81.4 deg | 81.4 deg | 81.9 deg | met |
+| pm_heavy | 45 deg | 100.4 deg | ss_hot, 1.95 V | 88.6 deg | 88.4 deg | 88.8 deg | met |
+| gain_heavy | 40 dB | 75.6 dB | ff_hot | 75.6 dB | 75.9 dB | 75.9 dB | |
+| undershoot | 200 mV | 219.1 mV | ss_hot, 1.5 V | 218.5 mV | 228.1 mV | 206.0 mV | missed |
+| mc_yield | 0.95 | 1.0 | ss_cold and ss_hot | 1.0 | 1.0 | 1.0 | |
+| pm_no_load | 45 deg | 80.7 deg | ff_cold, 1.95 V | 72.3 deg | 72.5 deg | 73.1 deg | met |
+| pm_no_load_cload_max | 45 deg | 58.0 deg | ff_cold, 1.95 V | 56.0 deg | 56.3 deg | 56.7 deg | met |
+| pm_light_cload_max | 45 deg | 74.9 deg | tt, 1.95 V | 71.6 deg | 71.7 deg | 72.2 deg | met |
+| pm_heavy_cload_max | 45 deg | 93.2 deg | ss_cold, 1.95 V | 88.3 deg | 88.2 deg | 88.6 deg | met |
+| undershoot_cload_max | 200 mV | 217.7 mV | ss_hot, 1.5 V | 217.4 mV | 230.8 mV | 200.7 mV | missed |
+| settling_no_load | 5 us | 1.07 us | ss_cold, 1.5 V | 1.07 us | 1.08 us | 1.06 us | |
+| overshoot | 200 mV | 478.5 mV | ff_hot, 1.95 V | 478.7 mV | 472.8 mV | 465.5 mV | missed |
+| overshoot_cload_max | 200 mV | 434.4 mV | tt_hot, 1.95 V | 434.6 mV | 429.0 mV | 421.4 mV | missed |
+| load_train | 200 mV | 746.4 mV | ss_cold, 1.95 V | 746.4 mV | 746.2 mV | 746.4 mV | missed |
+| iq_mc | 60 uA | 27.3 uA | ff_hot, 1.95 V, sample 14 | 26.5 uA | | | |
+| iq_mc_cold | 60 uA | 24.7 uA | ss_cold, sample 14 | 23.9 uA | | | |
+| psrr_1k (stretch) | 40 dB | 49.6 dB | ss_hot, 1.95 V | 49.6 dB | 49.7 dB | 49.7 dB | |
+| startup (stretch) | 20 us | 9.95 us | ss_cold | 9.95 us | 10.3 us | 9.96 us | |
+| area (stretch) | 80,000 um2 | 68,740 um2 | | 69,100 um2 | 69,100 um2 | | |
 
-The reduced RC netlist moves every row by less than 1% against the C netlist but the undershoot rows, which fall by 9.6 and 13.4 mV, and the overshoot rows, which rise by 5.9 and 5.6 mV. On the step deck of the layout description the full RC extraction gives the same undershoot as the reduced one within 0.3%, and the C netlist 4.1% more. Which part of the difference between Magic's two extractions sets that was not studied. In the loop bench at ff_cold and ff_hot with VIN 1.5 V the operating point of the reduced netlist was found only by ngspice's transient fallback (a note of the sign-off command). At ff_hot its six margins lie within 0.3 deg of the C netlist's (`signoff sim` of the loop bench at ff_hot on both netlists, 2026-12-25).
+With CC on SENSE every margin rose, by 2.0 to 11.8 deg, and the probe at SENSE now opens the loop through CC as well, so these are the margins of the whole loop (section Loop probes). The transient rows moved by less than 1%. The reduced RC netlist moved every row by less than 1% against the C netlist but the undershoot rows, which fell by 9.6 and 13.4 mV, and the overshoot rows, which rose by 5.9 and 5.6 mV. On the step deck of the layout description the full RC extraction gives the same undershoot as the reduced one within 0.3%, and the C netlist 4.1% more. Which part of the difference between Magic's two extractions sets that was not studied. In the loop bench at ff_cold and ff_hot with VIN 1.5 V the operating point of the reduced netlist was found only by ngspice's transient fallback (a note of the sign-off command). At ff_hot its six margins lay within 0.3 deg of the C netlist's with CC on VOUT (`signoff sim` of the loop bench at ff_hot on both netlists, 2026-12-25).
 
 The overshoot and load-train rows come from the step bench's release and trains, run on this tree by `signoff sim signoff/ldo.toml step` on the extraction and with `--schematic` on the schematic. They miss at every corner, because only the amplifier's microamperes pull the gate up after a release, and in a train from no load the booster pumps VOUT to within a few millivolts of VIN. Extraction costs the undershoot rows 22 and 30 mV, and the margins less than 1 deg. The undershoot rows missed on the schematic already, by 6.0 and 0.7 mV, and stay listed in `signoff/pending` with the extracted figures. The notes below were written from the schematic's runs.
 
@@ -102,9 +102,13 @@ Every element that carries the output back into the cell takes it from SENSE: th
 
 The figures come from `jurycell.benches.probe.run_loop`, the function that the test calls, on the schematic of commit fc3b522 on 2026-12-25. With CC on SENSE the loop at 10 mA crosses where the pass device's transconductance meets C_OUT and the load, because above the amplifier's pole CC couples SENSE onto the gate in the ratio CC / (CC + C_gate), about 0.8. By hand, 0.8 gm_pass / (2 pi (C_OUT + C_L)) with 80 mS gives 255 MHz without load capacitance and 73 MHz with 100 pF. With CC on VOUT the SENSE probe read 0.6 MHz there and missed that loop.
 
+## Resistance in series with SENSE
+
+SENSE carries the current of CC and of the booster capacitor, so the resistance of the user's wire from VOUT at the load to the SENSE pin sits inside the loop. The loop and step benches were run with 200, 500 and 1000 Ohm there at every corner on the reduced RC netlist of commit fc3b522 (`tests/cases/sense_resistance`, README with commands and figures, runs of 2026-12-25). With 200 Ohm every row that the design meets still meets it at every point, the lowest margin is 57.9 deg (pm_no_load_cload_max at ff, -40 C, VIN 1.95 V) and pm_heavy falls from 100.4 to 60.4 deg, while the missed transient rows move by at most 7.2 mV, the undershoot with 100 pF downwards. With 500 Ohm the undershoot at tt, VIN 1.5 V passes 200 mV (202.9 mV), and with 1 kOhm pm_heavy misses at 42.0 deg. The datasheet quotes 200 Ohm as the largest resistance in series with SENSE.
+
 ## Sign-off time
 
-On 2026-12-25, a whole `.ci/run` on a clean clone of commit 1238812, with an empty HOME and under `taskset -c 0,1`, took 1666 s on two cores of this machine, against the 50 min of the plan's CI budget. The tests took 446 s of it, the regulator's spec stage on the extracted netlist 1035 s and its five faults 100 s. The step bench's release and eight trains more than doubled the spec stage, which took 359 s on commit 2b7aa89 in the same way (909 s for the whole run).
+On 2026-12-25, a whole `.ci/run` on a clean clone of commit 7dab918, the first to sign off on the reduced RC netlist, with an empty HOME and under `taskset -c 0,1`, took 2611 s on two cores of this machine while other jobs used its other six, against the 50 min of the plan's CI budget. The tests took 561 s of it, the regulator's spec stage 1729 s and its five faults 188 s. The spec stage had taken 1035 s on the merged C netlist in the same way on commit 1238812 (1666 s for the whole run). The mc bench gained 40 samples at ff, 125 C, VIN 1.95 V for the row iq_mc, and one step on the reduced netlist takes as long as on the C netlist (11.2 s each on the step deck of the layout description). How the rest of the difference divides between the netlist and the load of the machine was not measured.
 
 ## Faults
 

@@ -121,4 +121,4 @@ The string has no inner tap since it is one body, so divider_tap_open opens it a
 
 ## Area
 
-The layout's bounding box is 287.9 x 240.1 um, 69,100 um2, against the stretch row's 80,000 um2. The capm of the 35 MiM units covers 31,500 um2 of it. A first draw with all of C_OUT beside the pass device took 91,690 um2.
+The layout's bounding box is 286.4 x 240.1 um, 68,740 um2, against the stretch row's 80,000 um2. It lost one channel track when CC's bottom plate moved from VOUT to the SENSE trunk. The capm of the 35 MiM units covers 31,500 um2 of it. A first draw with all of C_OUT beside the pass device took 91,690 um2.
