@@ -166,8 +166,9 @@ def clusters(resistors, cases, bound=BOUND):
 
     The nodes of one resistive net are swept in order of their voltage in each case in
     turn, and a cluster closes where the next node would take its span over bound. Every
-    cluster then spans at most bound in every case, so shorting it moves no node by more,
-    and nodes that lie together carry no current between them at the operating point.
+    cluster then spans at most bound in every case, and its middle lies within half of it
+    from each member. The drop inside a cluster is kept by the fitted conductances
+    between clusters.
     """
     nodes = sorted({node for a, b, _ in resistors for node in (a, b)})
     for node in nodes:

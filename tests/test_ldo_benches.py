@@ -11,6 +11,8 @@ import numpy as np
 import pytest
 
 from jurycell import measure
+from jurycell.benches import probe
+from jurycell.benches.deck import BenchError
 from jurycell.spice.library import SPICEINIT, check_corner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -83,15 +85,10 @@ SLOW_COLD = Corner("ss", -40, 1.5)
 
 def bench_body(name, folder=BENCHES):
     """The lines of a netlisted bench between its **.subckt and **.ends comments."""
-    path = Path(folder) / f"{name}.spice"
-    if not path.is_file():
-        raise CheckError(f"no bench netlist {path}; run make netlists benches first")
-    lines = path.read_text().splitlines()
-    starts = [k for k, line in enumerate(lines) if line.startswith("**.subckt")]
-    ends = [k for k, line in enumerate(lines) if line.startswith("**.ends")]
-    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
-        raise CheckError(f"{path} holds no single **.subckt ... **.ends body")
-    return lines[starts[0] + 1:ends[0]]
+    try:
+        return probe.bench_body(Path(folder) / f"{name}.spice")
+    except BenchError as error:
+        raise CheckError(str(error)) from None
 
 
 def template(name, folder=CASES):

@@ -77,7 +77,7 @@ def loops(tmp_path_factory):
         jobs[("planted", "ff_hot", probe)] = (planted(folder / probe), "ff_hot", probe)
     study = capacitors_to_sense((STUDY / "ldo.spice").read_text())
     jobs[("study", "ff_hot", "sense")] = (study, "ff_hot", "sense")
-    with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         futures = {key: pool.submit(run_loop, *job, folder / "_".join(key))
                    for key, job in jobs.items()}
         return {key: future.result() for key, future in futures.items()}

@@ -124,10 +124,10 @@ def capacitors_to_sense(text):
 
 
 def bench_body(path=LOOP_BENCH):
-    """The lines of the netlisted loop bench between its **.subckt and **.ends comments."""
+    """The lines of a netlisted bench between its **.subckt and **.ends comments."""
     path = Path(path)
     if not path.is_file():
-        raise BenchError(f"no loop bench at {path}; run make benches first")
+        raise BenchError(f"no bench netlist {path}; run make netlists benches first")
     lines = path.read_text().splitlines()
     starts = [k for k, line in enumerate(lines) if line.startswith("**.subckt")]
     ends = [k for k, line in enumerate(lines) if line.startswith("**.ends")]
