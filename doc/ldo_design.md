@@ -112,13 +112,13 @@ On 2026-12-25, a whole `.ci/run` on a clean clone of commit 7dab918, the first t
 
 ## Faults
 
-Each fault is a patch under `tests/faults`, planted by the sign-off command in a copy of the project and built there with `make`. The sizing faults change the table and the schematics, and the layout follows the table.
+Each fault is a patch under `tests/faults`, planted by the sign-off command in a copy of the project and built there with `make`. The sizing faults change the table and the schematics, and the layout follows the table. The figures come from the sign-off run of 2026-12-25 on the tree of commit fc3b522, on the reduced RC netlist with CC on SENSE. Every fault build reduces its own RC extraction. The reduction's operating point puts 1 TOhm from every node to ground, because divider_tap_open leaves a piece of wire that nothing drives.
 
 | fault | patch changes | caught by | figure |
 | --- | --- | --- | --- |
 | mirror_missized | mirror_output at 8 fingers instead of 2 | vout_max | 1.245 to 1.282 V |
-| comp_cap_quarter | compensation units of 15 x 15 um instead of 30 x 30 um | pm_no_load_cload_max | 30.0 to 36.7 deg |
-| pass_half_width | 200 pass fingers instead of 400 | not caught | gain_heavy stays 69.4 dB |
+| comp_cap_quarter | compensation units of 15 x 15 um instead of 30 x 30 um | pm_no_load_cload_max | 30.1 to 37.2 deg |
+| pass_half_width | 200 pass fingers instead of 400 | not caught | gain_heavy stays 67.8 dB |
 | divider_tap_open | the via at the string's top tap left out | lvs | the string's end is open |
 | spacing_cut | a met1 square 0.10 um from the string's ring | drc | m1.2 |
 
