@@ -79,20 +79,20 @@ These figures come from that command on this tree. A hand calculation in `tests/
 
 The regulator is judged on `build/reduced/ldo.spice`, an RC netlist that `python -m jurycell.reduction` (called by `make extracted`) reduces from Magic's flat extraction with wiring resistance, `build/unmerged/ldo.rc.spice` (`magic/extract.tcl` in mode rc, at the full detail of the sign-off command's resistance extraction). The sign-off command checks that the reduced netlist matches the schematic and holds at least half of its own extraction's capacitance, and runs every bench on it.
 
-Magic's RC extraction gives each of the 721 fingers its own instance on nodes of its own, with 70,392 resistors on 21 nets, and a step on it takes some 100 times as long as on a merged netlist. The reduction keeps the resistance that moves a node by more than a set bound and merges the rest.
+Magic's RC extraction gives each of the 721 fingers its own instance on nodes of its own, with 70,379 resistors on 21 nets for the layout of commit b5a97e5 (70,392 before CC moved to SENSE), and a step on it takes some 100 times as long as on a merged netlist. The reduction keeps the resistance that moves a node by more than a set bound and merges the rest.
 
 1. Two cases give every node of a resistive net a voltage. The first is the operating point of the full netlist at tt, 27 C, VIN 1.5 V with 10 mA drawn at the VOUT pin, solved with the drop check's deck. In the second every net slews at 70 mV/ns, the gate's rate on a load step in the plan's section Load step, and each node draws its capacitance times that slew through the wiring from the net's pins, drains and sources. The capacitance counts the node's wiring, 8.4 fF/um2 of gate area and 2 fF/um2 of MiM plate.
 2. The nodes of each net are sorted by their voltage in one case, cut where a cluster would span more than the bound, and each cluster is then cut the same way in the other case. A cluster becomes one node, named after its port, its net or its first node, and carries the summed capacitance of its members.
-3. Between two clusters one resistor remains. Its conductance is fitted by least squares to the currents that flow between the clusters in the two cases, at the clusters' middle voltages (a port's own voltage where the cluster holds a port). With the resistors between clusters merely put in parallel, the drop inside each cluster was lost, and the VIN bus kept 2.97 of its 4.79 mV.
+3. Between two clusters one resistor remains. Its conductance is fitted by least squares to the currents that flow between the clusters in the two cases, at the clusters' middle voltages (a port's own voltage where the cluster holds a port). With the resistors between clusters merely put in parallel, the drop inside each cluster was lost, and the VIN bus kept 2.97 of its 4.79 mV (layout of commit 09335f8).
 4. Fingers whose terminals then coincide become one instance with m, averaged as the C netlist's merge does.
 
-The bound is 1 mV. A node of the reduced netlist stands at the middle of its cluster, at most half the bound from its own voltage, so 1 mV is the largest bound that holds the 0.5 mV of the comparison below without relying on cancellation. At 10 mA the VIN and VOUT buses span 4.79 and 4.65 mV from pin to the farthest pass finger, which the bound keeps as 7 and 12 nodes. The pass device's gate net carries no direct current, and in the slew case it spans 19.3 mV, with an Elmore delay of 65 to 68 ps from its drivers to the 410 pass gates. The bound keeps its delays in steps of 14 ps, against the 10 ns in which the plan asks each path of the load step to reach full current, in 10 nodes.
+The bound is 1 mV. A node of the reduced netlist stands at the middle of its cluster, at most half the bound from its own voltage, so 1 mV is the largest bound that holds the 0.5 mV of the comparison below without relying on cancellation. For the layout of commit b5a97e5 (`jurycell.reduction.operating_point`, `slew_voltages` and `clusters` on `build/unmerged/ldo.rc.spice`, 2026-12-25), the VIN and VOUT buses span 4.79 and 4.65 mV at 10 mA from pin to the farthest pass finger, which the bound keeps as 7 and 10 nodes. The pass device's gate net spans only 0.28 mV at 10 mA, and 19.3 mV in the slew case, most of it the charging of CC's plate through the gate's wiring, some 275 ps at 70 mV/ns. The bound keeps its delays in steps of 14 ps, against the 10 ns in which the plan asks each path of the load step to reach full current, in 10 nodes.
 
-| netlist | instances | resistors | capacitance |
+| netlist, layout of commit b5a97e5 | instances | resistors | capacitance |
 | --- | --- | --- | --- |
-| Magic's RC extraction, `build/unmerged/ldo.rc.spice` | 721 | 70,392 | 4.37 pF |
-| reduced, `build/reduced/ldo.spice` | 97 | 66 | 4.37 pF |
-| Magic's C extraction merged, `build/merged/ldo.spice` | 57 | 0 | 2.91 pF |
+| Magic's RC extraction, `build/unmerged/ldo.rc.spice` | 721 | 70,379 | 4.34 pF |
+| reduced, `build/reduced/ldo.spice` | 96 | 64 | 4.34 pF |
+| Magic's C extraction merged, `build/merged/ldo.spice` | 57 | 0 | 2.90 pF |
 
 `tests/test_reduction.py` checks the reduction with a second simulation on a fresh layout. At 10 mA, tt, 27 C and VIN 1.5 V, from the operating point that the drop check's nodeset puts near 1.2 V, the full and the reduced netlist give the same VOUT and VIN drop within 0.5 mV and the same supply current within 0.2%. On 2026-12-25, `jurycell.reduction.printed_operating_point` on `build/unmerged/ldo.rc.spice` and `build/reduced/ldo.spice` of the layout of commit 09335f8 gave VOUT of 1.199582 and 1.199572 V, VIN drops of 4.788 and 4.497 mV and supply currents of 10.0500 and 10.0501 mA, in 27.7 and 4.4 s. The same test runs the deck `tests/cases/rc_reduction/step.cir`, a 0.1 to 10 mA step at ss, 125 C and VIN 1.5 V after a 12 us power-up, on the reduced netlist and requires its undershoot within 5% of the full netlist's. The full netlist's run, outside CI on one core with KLU, gave 219.146 mV in 18 min 46 s, and the reduced one 218.517 mV in 11.2 s (the folder's README gives the commands and the runs at other bounds). The merged C netlist gives 228.122 mV on the same deck, and its rows are given beside the reduced netlist's in the design description.
 
