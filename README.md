@@ -90,7 +90,9 @@ The regulator's sizes come from a design graph evaluated with the operators at s
 | loop | Tian probe between VOUT and SENSE at 0, 0.1 and 10 mA with 0 and 100 pF, and VIN's ac at 0.1 and 10 mA | pm_no_load_deg, pm_light_deg, pm_heavy_deg, the three _cmax_deg figures, gain_heavy_db, psrr_1k_db |
 | step | power-up, then 0.1 to 10 mA in 100 ns and back to 0 mA in 100 ns 9 us later, with 0 and 100 pF; ten periods of a load between 0 or 0.1 mA and 10 mA at 1 and 2 MHz with 0 and 100 pF; 0 to 0.1 mA in 100 ns with 100 pF for 16 us | undershoot_mv, undershoot_cmax_mv, overshoot_mv, overshoot_cmax_mv, train_mv, settling_no_load_us |
 | mc | power-up, then 0 and 10 mA for one mismatch sample | vout_ok |
-| startup | VIN from 0 to 1.5 V in 1 us with VREF present | startup_us |
+| startup | VIN from 0 to 1.5 V in 1 us with VREF at 1.2 V throughout | startup_us |
+
+VREF must be at 1.2 V before VIN rises, as in the startup bench. The amplifier's bias currents all come from VREF, so while VREF is absent the amplifier is unbiased, and VOUT is not regulated and can rise close to VIN.
 
 The settling and start-up times are measured by `python -m jurycell.measure` from the waveforms that the step and startup benches write, as the benches' post scripts. A waveform still outside its band at the end of the run reports ten times the run's length, so it cannot pass a limit. `signoff run signoff/ldo.toml` judges the rows on the extracted netlist and ends SIGNOFF OPEN, because the undershoot rows miss by 28.1 and 30.8 mV at ss, 125 C, VIN 1.5 V, the overshoot rows (472.8 and 429.0 mV) and the load-train row (746.2 mV) miss at every corner, and the pass_half_width fault is not caught. The worst figure of every row is in [Regulator design](doc/ldo_design.md).
 

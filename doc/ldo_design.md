@@ -9,7 +9,7 @@ The regulator is a PMOS pass device driven by a folded-cascode error amplifier w
 | VIN | supply | 1.5 to 1.95 V | pass source, amplifier supply |
 | VOUT | output | 1.2 V, 0 to 10 mA, 0 to 100 pF | pass drain, string and C_OUT |
 | SENSE | input | 1.2 V | input of input_sense, bottom plates of CC and of the booster capacitor, tied to VOUT at the load |
-| VREF | input | 1.2 V | input_reference and the bias follower's gate, an ideal source in the testbenches |
+| VREF | input | 1.2 V | input_reference and the bias follower's gate, an ideal source in the testbenches. It must be at 1.2 V before VIN rises, as in the start-up bench. While VREF is absent the amplifier is unbiased, and VOUT is not regulated and can rise close to VIN. |
 | VSS | ground | 0 V | one substrate ground |
 
 ## Circuit
@@ -69,7 +69,7 @@ Every length lies inside one of the kit's model bins. The bins of both transisto
 | load_train | 200 mV | 746.4 mV | ss_cold, 1.95 V | 746.4 mV | 746.2 mV | 746.4 mV | missed |
 | iq_mc | 60 uA | 27.3 uA | ff_hot, 1.95 V, sample 14 | 26.5 uA | | | |
 | iq_mc_cold | 60 uA | 24.7 uA | ss_cold, sample 14 | 23.9 uA | | | |
-| psrr_1k (stretch) | 40 dB | 49.6 dB | ss_hot, 1.95 V | 49.6 dB | 49.7 dB | 49.7 dB | |
+| psrr_1k (stretch) | 40 dB | 49.6 dB | ss_hot, 1.95 V, at 0.1 and 10 mA (no load was not measured) | 49.6 dB | 49.7 dB | 49.7 dB | |
 | startup (stretch) | 20 us | 9.95 us | ss_cold | 9.95 us | 10.3 us | 9.96 us | |
 | area (stretch) | 80,000 um2 | 68,740 um2 | | 69,100 um2 | 69,100 um2 | | |
 
