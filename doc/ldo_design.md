@@ -9,7 +9,7 @@ The regulator is a PMOS pass device driven by a folded-cascode error amplifier w
 | VIN | supply | 1.5 to 1.95 V | pass source, amplifier supply |
 | VOUT | output | 1.2 V, 0 to 10 mA, 0 to 100 pF | pass drain, string and C_OUT |
 | SENSE | input | 1.2 V | input of input_sense, bottom plates of CC and of the booster capacitor, tied to VOUT at the load |
-| VREF | input | 1.2 V | input_reference and the bias follower's gate, an ideal source in the testbenches. It must be at 1.2 V before VIN rises, as in the start-up bench. While VREF is absent the amplifier is unbiased, and VOUT is not regulated and can rise close to VIN. |
+| VREF | input | 1.2 V | input_reference and the bias follower's gate, an ideal source in the testbenches. It must be at 1.2 V before VIN rises, as in the startup bench. While VREF is absent the amplifier is unbiased, and VOUT is not regulated and can rise close to VIN. |
 | VSS | ground | 0 V | one substrate ground |
 
 ## Circuit
